@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
+cases through it by hand. A second reading of the plan added three cases (S1 to S3).
+Each finding below keeps its failing case, its severity, the fix that was taken and the
+test or run that now covers it. "Not covered yet" means the part that would show it is
+not built, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The stage law lacked the -Tin term (each latch counts from its later input). With
+       the first sizes the two-stage gain at 2 ps was 20.1 against a floor of 20 and the
+       LSB near 2 ps.
+     - serious
+     - Law written as Tout = tau ln((Tv+Tin)/(Tv-Tin)) - Tin, G = 2 tau/Tv - 1, and both
+       stages resized (tau1 about 130 ps, tau2 about 520 ps).
+     - Rows ``gain`` and ``lsb``; tau and Tv of each stage fitted by the ``ta_transfer``
+       script.
+   * - R2
+     - Tv shrinks to about 0.7 of typical at fast_cold while Tin does not; with the first
+       sizes the gain at 10 ps was 22 to 32 % above its 2 ps value there.
+     - serious
+     - Stages sized for x1 at most 0.35 and x2 at most 0.5 at fast_cold (Tv1 about 40 ps,
+       Tv2 about 160 ps).
+     - Row ``gain_flatness`` at every corner (``ta_transfer``), and the corner runs
+       recorded in the design notes.
+   * - R3
+     - The slow time budget had 0.1 ns of margin, scaled tau with the gates, and left out
+       reset generation and the rst drive.
+     - serious
+     - No fixed offset delay (two lines that sample each other), tau and gate terms
+       budgeted apart, reset path counted, rst 150 ps wide.
+     - Rows ``conversion_time`` and ``reset_time`` at slow_hot and slow_cold
+       (``tdc_timing``); tau and gate factors recorded in the design notes.
+   * - R4
+     - LSB and time pulled against each other at slow: a typical LSB of 1.26 ps gives
+       2.02 ps at slow unless tau outgrows the gates.
+     - serious
+     - Typical LSB aimed at 1.15 to 1.2 ps (Ttap about 38 ps).
+     - Row ``lsb`` at every corner (``tdc_sweep``).
+   * - R5
+     - The encoder had no time to count ones between the last thermometer bit (3.5 ns at
+       slow) and the next clk edge.
+     - serious
+     - Raw bits registered first, ones counted in the next cycle, flow input delay 3.5 ns.
+     - Not covered yet: ``encoder_setup`` needs the encoder flow.
+   * - R6
+     - Inputs beyond range had no bound on conversion time: near Tout1 = Tv2 a stage-2
+       latch stalls.
+     - serious
+     - Each line's flip-flops are also clocked by their own launch edge through a dummy
+       tap, so an undecided latch still gives 15 or 0.
+     - ``tdc_timing`` cases Tin = -50 to +50 ps and a missing fb edge, rows
+       ``conversion_time``, ``reset_time`` and the project's ``range_cases``.
+   * - R7
+     - A 30-sample sigma estimate reads above 3 ps about 13 % of the time at a true 2.6 ps,
+       and the completion gates were left out of the budget.
+     - serious
+     - Target 2.4 ps in root sum of squares, completion gates 0.5 ps with their weak device
+       at least 0.3 um2.
+     - Row ``offset_sigma`` (``ta_offset``, 30 fixed seeds at typical).
+   * - R8
+     - A planted tap inverter at twice the width gave a DNL of only 0.45 to 0.55 LSB, under
+       the limit, so the fault escaped.
+     - serious
+     - The planted tap is at half width (+0.7 to +0.8 LSB).
+     - Not covered yet: the fault needs the model and its ``model_dnl`` bench.
+   * - R9
+     - A global 0.25 ps step would take the sweep 22 to 43 minutes a corner.
+     - serious
+     - Fine steps only in windows around the input edges, about 2 ps elsewhere, with a
+       step-halving check.
+     - CPU time of ``tdc_sweep`` and the step-halving run, in the design notes.
+   * - M1
+     - The +-15 ps stretch row is out of reach with this split (x2 near 0.55).
+     - minor
+     - None. The row is printed and gates nothing.
+     - Row ``gain_flatness_wide`` (``ta_transfer``).
+   * - M2
+     - At fast_cold a late edge (+1.6 ns) converted alone after the reset and wrapped the
+       sign.
+     - minor
+     - reset_gen waits for both input holds or for clk to fall.
+     - Missing-fb case of ``tdc_timing`` (row ``range_cases``). The wide-range sweep is not
+       built yet.
+   * - M3
+     - With rst_n released 5 ps after ref, fb converted alone and never-clocked flip-flops
+       reached the output.
+     - minor
+     - rst_n released through a flip-flop on the falling clk edge; valid waits for the
+       first conversion.
+     - Start of every transistor bench; rows ``valid_after_reset`` and
+       ``valid_after_reset_early``. ``encoder_reset`` in Icarus is not built yet.
+   * - S1
+     - A flip-flop setup time of 30 ps widens the centre code to 2.6 taps (DNL near
+       +1.6 LSB), yet the sweep rows and a model of equal tap delays still pass. Taps of
+       alternate polarity hide alternate wide and narrow codes the same way.
+     - serious
+     - The launch offset includes the setup time, and the thresholds are measured through
+       the flip-flops for both data polarities.
+     - Threshold run of the delay line recorded in the design notes; the model's
+       thresholds are not built yet.
+   * - S2
+     - rst ends while the slow stage-2 vernier buffers still hold latch inputs high, so a
+       latch is released with one input high and fires false a2 and b2 edges.
+     - serious
+     - rst also clears every vernier buffer output.
+     - ``reset_time`` measures to the last edge of any stage node (``tdc_timing``).
+   * - S3
+     - The encoder saw raw rst_n and counted clk edges, so valid rose on a code never
+       converted when rst_n was released in the low half of clk.
+     - serious
+     - reset_gen brings out the synchronised rstn_sync, the encoder is reset by it and
+       counts three edges from there.
+     - Rows ``valid_after_reset`` (release in the low half, ``tdc_timing``) and
+       ``valid_after_reset_early`` (high half, ``tdc_sweep``).

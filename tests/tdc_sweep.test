@@ -1,0 +1,89 @@
+# scripts/tdc_sweep.tcl
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc write_case {name lines} {
+    set path [file join $::cases $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc run_sweep {path} {
+    set status [catch {exec tclsh [file join $::root scripts tdc_sweep.tcl] $path 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return {}
+}
+
+# ideal staircase over -10 to 10 ps in 0.1 ps steps, listed from high Tin
+# down. The LSB is a whole number of steps and the thresholds fall halfway
+# between points, so the midpoint estimate is exact.
+proc staircase {lsb_steps} {
+    set lines {}
+    for {set n 100} {$n >= -100} {incr n -1} {
+        set code [expr {9 + int(floor(($n - $lsb_steps / 2.0 - 0.5) / $lsb_steps))}]
+        lappend lines "tdc_point [expr {$n / 10.0}] [expr {min(15, max(0, $code))}]"
+    }
+    return $lines
+}
+
+test sweep-staircase {known LSB, no errors} -body {
+    lassign [run_sweep [write_case sweep_staircase.log [staircase 12]]] status output
+    list $status [figure $output nonmonotonic_steps] [figure $output missing_codes] \
+        [figure $output codes_spanned] [format %.3f [figure $output lsb_ps]]
+} -result {0 0 0 16 1.200}
+
+test sweep-staircase-coarse {twice the LSB reads twice} -body {
+    lassign [run_sweep [write_case sweep_coarse.log [staircase 24]]] status output
+    list $status [figure $output codes_spanned] [format %.3f [figure $output lsb_ps]]
+} -result {0 9 2.400}
+
+test sweep-transitions {transition lines at the midpoints} -body {
+    lassign [run_sweep [write_case sweep_short.log {"tdc_point 2 9" "tdc_point 0 8" "tdc_point 1 8" "tdc_point 3 10"}]] status output
+    list $status [regexp -all -line -inline {^transition .*$} $output]
+} -result {0 {{transition 1.5 8 9} {transition 2.5 9 10}}}
+
+test sweep-decrease {a decrease and a missing code are counted} -body {
+    set lines {"tdc_point 0 4" "tdc_point 1 5" "tdc_point 2 7" "tdc_point 3 6" "tdc_point 4 7" "tdc_point 5 9"}
+    lassign [run_sweep [write_case sweep_faults.log $lines]] status output
+    list $status [figure $output nonmonotonic_steps] [figure $output missing_codes] \
+        [figure $output codes_spanned] [figure $output lsb_ps]
+} -result {0 1 1 5 1}
+
+test sweep-one-transition {a single transition fails} -body {
+    lindex [run_sweep [write_case sweep_one.log {"tdc_point 0 8" "tdc_point 1 9" "tdc_point 2 9"}]] 0
+} -result 1
+
+test sweep-fraction {a code that is not an integer fails} -body {
+    lindex [run_sweep [write_case sweep_fraction.log {"tdc_point 0 8" "tdc_point 1 8.5" "tdc_point 2 9" "tdc_point 3 10"}]] 0
+} -result 1
+
+test sweep-short-line {a tagged line with one field fails} -body {
+    lindex [run_sweep [write_case sweep_field.log {"tdc_point 0 8" "tdc_point 1" "tdc_point 2 9" "tdc_point 3 10"}]] 0
+} -result 1
+
+test sweep-missing-file {a missing log fails} -body {
+    lindex [run_sweep [file join $cases no_such.log]] 0
+} -result 1
+
+test sweep-default-log {the log defaults to SIGNOFF_DIR/run.log} -body {
+    file mkdir [file join $cases sweep_run]
+    file copy -force [file join $cases sweep_staircase.log] [file join $cases sweep_run run.log]
+    set env(SIGNOFF_DIR) [file join $cases sweep_run]
+    set status [catch {exec tclsh [file join $root scripts tdc_sweep.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    list $status [format %.3f [figure $output lsb_ps]]
+} -result {0 1.200}
+
+cleanupTests

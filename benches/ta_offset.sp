@@ -1,4 +1,6 @@
 * ta_offset: input-referred offset of the two-stage amplifier, one mismatch sample a run
+* the encoder library is named here, because $ROOT is expanded in the deck alone
+.param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
 .include benches/converter.spice
 .include benches/stimulus/ta_offset.spice
 

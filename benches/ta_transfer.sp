@@ -1,4 +1,6 @@
 * ta_transfer: two-stage time amplifier transfer, Tin = -15 to +15 ps, delay lines as load
+* the encoder library is named here, because $ROOT is expanded in the deck alone
+.param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
 .include benches/converter.spice
 .include benches/stimulus/ta_transfer.spice
 

@@ -1,4 +1,6 @@
 * tdc_sweep: whole converter over Tin = -10 to +10 ps in 0.25 ps steps
+* the encoder library is named here, because $ROOT is expanded in the deck alone
+.param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
 .include benches/converter.spice
 .include benches/stimulus/tdc_sweep.spice
 

@@ -1,4 +1,6 @@
 * tdc_timing: conversion and reset time, and out-of-range cases, rst_n released in the low half of clk
+* the encoder library is named here, because $ROOT is expanded in the deck alone
+.param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
 .include benches/converter.spice
 .include benches/stimulus/tdc_timing.spice
 

@@ -52,9 +52,9 @@ xc_out out vss cap_cmim w=1.14u l=1.14u $ wire to the latch
 
 .subckt s2_latch in1 in2 out1 out2 vdd vss
 xp1a out1 in1 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ restores out1 when in1 falls
-xp1b out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ regeneration, long to set tau
+xp1b out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ regeneration, channel above minimum trades tau against latency
 xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.4u ng=1 $ input switch, twice the cross device
-xn1b m1 out2 vss vss sg13_lv_nmos w=1u l=0.4u ng=1 $ regeneration, long to set tau
+xn1b m1 out2 vss vss sg13_lv_nmos w=1u l=0.4u ng=1 $ regeneration, channel above minimum trades tau against latency
 xp2a out2 in2 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ mirror of xp1a
 xp2b out2 out1 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ mirror of xp1b
 xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.4u ng=1 $ mirror of xn1a

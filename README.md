@@ -29,7 +29,7 @@ the typical corner (tt, 1.2 V, 25 C), made with `signoff sim` on development ben
 | Two-stage gain | 20 to 60 | about 2.4 (Tin = +-5 ps) | schematic, front-end block run |
 | Delay-line tap Ttap | about 38 ps | 93 ps | schematic, delay-line threshold run |
 | rst pulse width | about 150 ps | 641 ps | schematic, reset run with 59 gate loads and 40 fF |
-| TSPC clock to q | about 50 ps | 69 ps rising, 139 ps falling | schematic, flip-flop run |
+| TSPC clock to q | about 50 ps | 69 ps rising, 139 ps falling | schematic, flip-flop run made before the output nmos was widened from 0.4 to 0.6 um, not rerun |
 
 Every row of the specification that is not met, and every part not built, is listed in
 `signoff/pending` with its reason. The stretch rows (gain within 20 % at +-15 ps, and the

@@ -6,8 +6,9 @@
 // code instead of a large jump), force the code to 15 on over and to 0 on
 // under (over wins if both are set), and register code, flags and valid.
 // The flags themselves are passed through unchanged. rst_n is the
-// synchronised reset, released on a falling clk edge, and valid rises on
-// the third rising edge after its release and then stays high.
+// synchronised reset, released on a falling clk edge one period after the
+// analog reset, so the first rising edge after its release registers the
+// first conversion and valid rises with its code on the second edge.
 
 module tdc_encoder (
     input  logic        clk,
@@ -24,7 +25,7 @@ module tdc_encoder (
     logic [15:1] therm_q;
     logic        over_q;
     logic        under_q;
-    logic [1:0]  valid_pipe;
+    logic        converted;
     logic [3:0]  ones;
 
     // raw bits
@@ -65,14 +66,14 @@ module tdc_encoder (
         end
     end
 
-    // valid after three edges
+    // valid with the first code
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            valid_pipe <= 2'b00;
-            valid      <= 1'b0;
+            converted <= 1'b0;
+            valid     <= 1'b0;
         end else begin
-            valid_pipe <= {valid_pipe[0], 1'b1};
-            valid      <= valid_pipe[1];
+            converted <= 1'b1;
+            valid     <= converted;
         end
     end
 

@@ -27,6 +27,6 @@ test cosim-deck {every vector, valid timing and reset check out} -constraints co
 test cosim-codes {codes read back as expected} -constraints cosim -body {
     lassign [run_deck] status output
     lmap line [regexp -all -line -inline {^encoder_point .*$} $output] {lrange $line 1 end}
-} -result {{1 8 0 0 0} {2 15 0 0 1} {3 0 0 0 1} {4 11 0 0 1} {5 6 0 0 1} {6 15 1 0 1} {7 0 0 1 1} {8 15 1 1 1} {9 1 0 0 1} {10 14 0 0 1} {11 8 0 0 1}}
+} -result {{1 8 0 0 1} {2 15 0 0 1} {3 0 0 0 1} {4 11 0 0 1} {5 6 0 0 1} {6 15 1 0 1} {7 0 0 1 1} {8 15 1 1 1} {9 1 0 0 1} {10 14 0 0 1} {11 8 0 0 1}}
 
 cleanupTests

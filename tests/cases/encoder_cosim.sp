@@ -84,7 +84,7 @@ compose expect_code values 15 8 15 0 11 6 15 0 15 1 14 8
 compose expect_over values 0 0 0 0 0 0 1 0 1 0 0 0
 compose expect_under values 0 0 0 0 0 0 0 1 1 0 0 0
 
-* vector k reads out 2 ns after clock edge k + 2, valid from vector 2 on
+* vector k reads out 2 ns after clock edge k + 2, valid from vector 1 on
 let k = 1
 while k le 11
   let t_read = (4 * k + 10) * 1n
@@ -109,14 +109,14 @@ while k le 11
   if under_bit ne expect_under[k]
     let failures = failures + 1
   end
-  if valid_bit ne (k ge 2)
+  if valid_bit ne (k ge 1)
     let failures = failures + 1
   end
   let k = k + 1
 end
 
 * held at zero through the first release
-compose check_times values 5.5e-9 7e-9 11e-9
+compose check_times values 5.5e-9 7e-9 10e-9
 let i = 0
 while i lt 3
   let t_check = check_times[i]
@@ -132,7 +132,7 @@ while i lt 3
   let i = i + 1
 end
 
-* valid rises on the third clock edge after each release
+* valid rises on the second clock edge after each release
 let valid_first = -1
 let valid_second = -1
 meas tran valid_first when v(valid)=$&vh rise=1
@@ -141,10 +141,10 @@ let valid_first_ns = valid_first * 1e9
 let valid_second_ns = valid_second * 1e9
 echo "valid_first_ns = $&valid_first_ns"
 echo "valid_second_ns = $&valid_second_ns"
-if valid_first_ns lt 16 or valid_first_ns gt 16.2
+if valid_first_ns lt 12 or valid_first_ns gt 12.2
   let failures = failures + 1
 end
-if valid_second_ns lt 68 or valid_second_ns gt 68.2
+if valid_second_ns lt 64 or valid_second_ns gt 64.2
   let failures = failures + 1
 end
 

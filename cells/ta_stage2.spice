@@ -1,7 +1,12 @@
-* ta_stage2: vernier time amplifier stage, Tv about 160 ps, tau about 520 ps
+* ta_stage2: vernier time amplifier stage, Tv about 170 ps, tau about 540 ps
 .subckt ta_stage2 a1 b1 rst a2 b2 over2 under2 vdd vss
-xrst_p rstb rst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the four buffer reset gates
-xrst_n rstb rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the pmos
+
+* local rst buffer
+xrb_p rstb rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ releases the stage
+xrb_n rstb rst vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ clears the whole stage at once
+xrd_p rstd rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on rstb
+xrd_n rstd rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the gate outputs after the latches
+cw_rstb rstb vss 1f
 
 * vernier buffers, latch P sees a slow and b fast, latch N the reverse
 xslow_a a1 rstb pin1 vdd vss s2_slow
@@ -10,81 +15,90 @@ xfast_a a1 rstb nin1 vdd vss s2_fast
 xslow_b b1 rstb nin2 vdd vss s2_slow
 
 * latches
-xlatch_p pin1 pin2 pout1 pout2 vdd vss s2_latch
-xlatch_n nin1 nin2 nout1 nout2 vdd vss s2_latch
+xlatch_p pin1 pin2 pout1 pout2 rstb vdd vss s2_latch
+xlatch_n nin1 nin2 nout1 nout2 rstb vdd vss s2_latch
 
-* completion
-xdone_n nout1 nout2 a2 vdd vss s2_done
-xdone_p pout1 pout2 b2 vdd vss s2_done
+* completion, the fast side on in2 of both gates
+xdone_p pout1 pout2 rstb rstd b2 vdd vss s2_done
+xdone_n nout2 nout1 rstb rstd a2 vdd vss s2_done
 
-* flags, with dummies to keep the latch loads equal
-xflag_over pout1 over2 vdd vss s2_flag
-xflag_under nout2 under2 vdd vss s2_flag
-xdummy_p pout2 dummy_p vdd vss s2_flag
-xdummy_n nout1 dummy_n vdd vss s2_flag
+* flags on the slow sides, dummies on the fast sides
+xflag_over pout1 rstd over2 vdd vss s2_flag
+xflag_under nout2 rstd under2 vdd vss s2_flag
+xdummy_p pout2 rstd vdd vss s2_dummy
+xdummy_n nout1 rstd vdd vss s2_dummy
 
-xc_a2 a2 vss cap_cmim w=2u l=2u $ wire to the next stage
-xc_b2 b2 vss cap_cmim w=2u l=2u $ wire to the next stage
-xc_rstb rstb vss cap_cmim w=1.14u l=1.14u $ wire to the buffers
-.ends
+* wires to the next block
+cw_over2 over2 vss 1f
+cw_under2 under2 vss 1f
+.ends ta_stage2
 
 .subckt s2_fast in rstb out vdd vss
-xn_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
-xn_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high fast on rst
-xn_n1 x in mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge
-xn_n2 mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series with xn_n1
-xi_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch
-xi_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
-xc_out out vss cap_cmim w=1.14u l=1.14u $ wire to the latch
-.ends
+xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
+xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
+xx_n1 x in x_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge, strong side of the pair
+xx_n2 x_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on before the edge
+xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
+xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
+cw_out out vss 0.5f
+.ends s2_fast
 
 .subckt s2_slow in rstb out vdd vss
-xn_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
-xn_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high fast on rst
-xn_n1 x in mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge into the offset load
-xn_n2 mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series with xn_n1
-xi_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch
-xi_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
-xc_x0 x vss cap_cmim w=5.0u l=5.0u $ sets the vernier offset
-xc_x1 x vss cap_cmim w=5.0u l=5.0u $ sets the vernier offset
-xc_out out vss cap_cmim w=1.14u l=1.14u $ wire to the latch
-.ends
+xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
+xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
+xx_n1 x in x_mid vss sg13_lv_nmos w=0.5u l=1.3u ng=1 $ timed falling edge, weak side sets Tv
+xx_n2 x_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on before the edge
+xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
+xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
+cw_out out vss 0.5f
+.ends s2_slow
 
-.subckt s2_latch in1 in2 out1 out2 vdd vss
-xp1a out1 in1 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ restores out1 when in1 falls
-xp1b out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ regeneration, channel above minimum trades tau against latency
-xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.4u ng=1 $ input switch, twice the cross device
-xn1b m1 out2 vss vss sg13_lv_nmos w=1u l=0.4u ng=1 $ regeneration, channel above minimum trades tau against latency
-xp2a out2 in2 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ mirror of xp1a
-xp2b out2 out1 vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 $ mirror of xp1b
-xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.4u ng=1 $ mirror of xn1a
-xn2b m2 out1 vss vss sg13_lv_nmos w=1u l=0.4u ng=1 $ mirror of xn1b
-xc_o1_0 out1 vss cap_cmim w=3.0u l=3.0u $ node load that sets tau
-xc_o2_0 out2 vss cap_cmim w=3.0u l=3.0u $ node load that sets tau
-xc_o1_1 out1 vss cap_cmim w=3.0u l=3.0u $ node load that sets tau
-xc_o2_1 out2 vss cap_cmim w=3.0u l=3.0u $ node load that sets tau
-.ends
+.subckt s2_latch in1 in2 out1 out2 rstb vdd vss
+xp1a out1 in1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ restores out1 when in1 falls
+xp1b out1 out2 vdd vdd sg13_lv_pmos w=1u l=0.6u ng=1 $ regeneration, length sets gm
+xp1r out1 rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ direct reset of the latch node
+xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input switch
+xn1b m1 out2 f1 vss sg13_lv_nmos w=1u l=0.6u ng=1 $ regeneration, length sets gm
+xn1f f1 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ cuts the pull-down on rst
+xp2a out2 in2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of xp1a
+xp2b out2 out1 vdd vdd sg13_lv_pmos w=1u l=0.6u ng=1 $ mirror of xp1b
+xp2r out2 rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of xp1r
+xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of xn1a
+xn2b m2 out1 f2 vss sg13_lv_nmos w=1u l=0.6u ng=1 $ mirror of xn1b
+xn2f f2 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1f
+xc_o1_0 out1 vss cap_cmim w=5.5u l=5.5u $ node load that sets tau
+xc_o2_0 out2 vss cap_cmim w=5.5u l=5.5u $ node load that sets tau
+.ends s2_latch
 
-.subckt s2_done in1 in2 y vdd vss
-xp1 z in1 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ weak against the nmos, puts the threshold low, 0.3 um2
-xp2 z in2 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ mirror of xp1
-* two stacks in swapped order so that both inputs see the same gate
-xn1 z in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ strong, keeps the threshold low
-xn2 m1 in2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series with xn1
-xn3 z in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror stack
-xn4 m2 in1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series with xn3
-xi1_p zb z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on z
-xi1_n zb z vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the pmos
-xi2_p y zb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the next stage
-xi2_n y zb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the pmos
-.ends
+.subckt s2_done in1 in2 rstb rst y vdd vss
+* pmos sources on the other input, so the gate reads the difference and not the common sag
+xz_p1 z in1 in2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ on once in1 is below in2
+xz_p2 z in2 in1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ mirror of xz_p1
+xz_n1 z in2 z_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds z low while both inputs are high
+xz_n2 z_mid in1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series with xz_n1
+xz_nr z rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears z on rst, before the latch has recovered
+xw_p1 w z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on z
+xw_p2 w rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ forces the output low on rst
+xw_n1 w z w_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ timed falling edge
+xw_n2 w_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series with xw_n1
+xy_p y w vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the next stage
+xy_n y w vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half the pmos
+.ends s2_done
 
-.subckt s2_flag in y vdd vss
-xp z in vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ weak, trips only on a settled latch
-xn1 z in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches the completion gate load
-xn2 z in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ second half of the matching load
-xi1_p zb z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ squares the edge
-xi1_n zb z vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the pmos
-xi2_p y zb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the flag wire
-xi2_n y zb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the pmos
-.ends
+.subckt s2_flag in rst y vdd vss
+xz_p z in vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ weak, trips only on a settled latch
+xz_n z in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same input load as the completion gate
+xz_nr z rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears z on rst
+xw_p w z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same load on z as the completion gate
+xw_n w z vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same load on z as the completion gate
+xy_p y w vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one OR2 input
+xy_n y w vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the pmos
+.ends s2_flag
+
+.subckt s2_dummy in rst vdd vss
+xz_p z in vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ same as the flag gate
+xz_n z in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as the flag gate
+xz_nr z rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the flag gate
+xw_p w z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same as the flag gate
+xw_n w z vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as the flag gate
+.ends s2_dummy

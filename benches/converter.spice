@@ -24,4 +24,4 @@ crstn rst_n 0 10f
 
 xdut ref fb clk rst_n code3 code2 code1 code0 over under valid vdd 0 zaptimeamp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1

@@ -1,32 +1,120 @@
 #!/usr/bin/env tclsh
-# Writes the PWL sources of one bench: clk, ref, fb, rst_n and a breakpoint source.
-#
-#   tclsh benches/gen_stimulus.tcl NAME RELEASE_NS TIN_PS... > benches/stimulus/NAME.spice
-#
-# A Tin argument FROM:STEP:TO (ps) stands for a sweep.
-#
-# Cycle k has its clk and ref rising at 1 ns + 4 ns k and fb rising Tin(k) later.
-# Cycle 0 holds rst_n low until RELEASE_NS; the listed Tin values go to cycles
-# 1, 2 and on, and two more cycles at Tin = 0 follow to carry the last code out.
-# "none" as a Tin leaves fb low for that cycle.
+# Bench sources for one deck, written to stdout
+
+proc usage {} {
+    puts stderr "usage: gen_stimulus.tcl NAME (-release NS \[-pulse FROM_NS:TO_NS\]... | -rst DELAY_NS:WIDTH_PS)"
+    puts stderr "       \[-lead N\] \[-trail N\] \[-fine PS\] \[-busy FROM_PS:TO_PS:STEP_PS\] TIN_PS..."
+    exit 2
+}
+
+proc fail {message} {
+    puts stderr "gen_stimulus: $message"
+    exit 2
+}
 
 set period 4.0e-9
 set first  1.0e-9
 set ramp   62.5e-12    ;# 0 to 100 %, so 50 ps from 10 to 90 %
-set step_fine 0.5e-12
-set window_before 40e-12
-set window_after  60e-12
+set margin 10e-12
+set span   15e-12      ;# fb edge range when Tin is a parameter
 
 proc fmt {t} { return [format %.4fp [expr {$t * 1e12}]] }
 
-proc edge_points {time rising} {
-    global ramp
-    set lo [expr {$time - $ramp / 2}]
-    set hi [expr {$time + $ramp / 2}]
-    if {$rising} {
-        return [list [fmt $lo] 0 [fmt $hi] {{vdd}}]
+proc number {value what} {
+    if {![string is double -strict $value]} {
+        fail "bad $what '$value'"
     }
-    return [list [fmt $lo] {{vdd}} [fmt $hi] 0]
+    return $value
+}
+
+# options
+if {[llength $argv] < 2} {
+    usage
+}
+set bench [lindex $argv 0]
+set release {}
+set pulses {}
+set rst {}
+set lead 1
+set trail 2
+set fine 2
+set busy {}
+set arguments [lrange $argv 1 end]
+while {[regexp {^-[a-z]+$} [lindex $arguments 0]]} {
+    set arguments [lassign $arguments option value]
+    if {$value eq {}} {
+        usage
+    }
+    switch -- $option {
+        -release { set release [expr {[number $value "release time"] * 1e-9}] }
+        -pulse {
+            if {![regexp {^([0-9.]+):([0-9.]+)$} $value -> from to] || $to <= $from} {
+                fail "bad rst_n pulse '$value'"
+            }
+            lappend pulses [expr {$from * 1e-9}] [expr {$to * 1e-9}]
+        }
+        -rst {
+            if {![regexp {^([0-9.]+):([0-9.]+)$} $value -> delay width]} {
+                fail "bad rst pulse '$value'"
+            }
+            set rst [list [expr {$delay * 1e-9}] [expr {$width * 1e-12}]]
+        }
+        -lead { set lead [number $value "lead count"] }
+        -trail { set trail [number $value "trail count"] }
+        -fine { set fine [number $value "breakpoint step"] }
+        -busy {
+            if {![regexp {^([0-9.]+):([0-9.]+):([0-9.]+)$} $value -> from to step] || $to <= $from || $step <= 0} {
+                fail "bad busy window '$value'"
+            }
+            set busy [list [expr {$from * 1e-12}] [expr {$to * 1e-12}] [expr {$step * 1e-12}]]
+        }
+        default { usage }
+    }
+}
+if {($release eq {}) == ($rst eq {})} {
+    fail "give either -release (converter) or -rst (amplifier)"
+}
+if {$rst ne {} && $pulses ne {}} {
+    fail "-pulse needs the converter's rst_n"
+}
+if {[llength $arguments] == 0} {
+    usage
+}
+
+# FROM:STEP:TO stands for an arithmetic sweep, a name for a deck parameter in ps
+set listed {}
+foreach arg $arguments {
+    if {[regexp {^(-?[0-9.]+):([0-9.]+):(-?[0-9.]+)$} $arg -> from step to]} {
+        set count [expr {round(($to - $from) / $step)}]
+        for {set i 0} {$i <= $count} {incr i} {
+            lappend listed [format %g [expr {$from + $i * $step}]]
+        }
+    } elseif {$arg eq "none" || [string is double -strict $arg] || [regexp {^[a-z_]\w*$} $arg]} {
+        lappend listed $arg
+    } else {
+        fail "bad Tin '$arg'"
+    }
+}
+set tins [concat [lrepeat $lead 0] $listed [lrepeat $trail 0]]
+set cycles [llength $tins]
+set stop [expr {$first + $cycles * $period}]
+
+# one edge: time points (a number, or an expression of a parameter) and levels
+proc edge_points {time rising {parameter {}}} {
+    global ramp
+    set points {}
+    foreach offset [list [expr {-$ramp / 2}] [expr {$ramp / 2}]] {
+        set at [expr {$time + $offset}]
+        if {$parameter eq {}} {
+            lappend points [fmt $at]
+        } else {
+            lappend points [format "{(%.4f + %s) * 1e-12}" [expr {$at * 1e12}] $parameter]
+        }
+    }
+    if {$rising} {
+        return [list [lindex $points 0] 0 [lindex $points 1] {{vdd}}]
+    }
+    return [list [lindex $points 0] {{vdd}} [lindex $points 1] 0]
 }
 
 proc pwl_source {name node points} {
@@ -38,72 +126,97 @@ proc pwl_source {name node points} {
     return [join $lines \n]
 }
 
-if {[llength $argv] < 3} {
-    puts stderr "usage: gen_stimulus.tcl NAME RELEASE_NS TIN_PS..."
-    exit 2
-}
-lassign $argv bench release_ns
-
-# FROM:STEP:TO stands for an arithmetic sweep
-set listed {}
-foreach arg [lrange $argv 2 end] {
-    if {[regexp {^(-?[0-9.]+):([0-9.]+):(-?[0-9.]+)$} $arg -> from step to]} {
-        set count [expr {round(($to - $from) / $step)}]
-        for {set i 0} {$i <= $count} {incr i} {
-            lappend listed [format %g [expr {$from + $i * $step}]]
-        }
-    } else {
-        lappend listed $arg
-    }
-}
-set tins [concat 0 $listed 0 0]
-foreach tin $tins {
-    if {$tin ne "none" && ![string is double -strict $tin]} {
-        puts stderr "gen_stimulus: bad Tin '$tin'"
-        exit 2
-    }
-}
-set cycles [llength $tins]
-set stop [expr {$first + $cycles * $period}]
-
-# clk and ref
-set clk [list 0 0]
-foreach k [lsearch -all $tins *] {
-    set rise [expr {$first + $k * $period}]
-    lappend clk {*}[edge_points $rise 1] {*}[edge_points [expr {$rise + $period / 2}] 0]
-}
-
-# fb follows ref by Tin
+# ref (and clk) rise at the start of every cycle, fb Tin later; both stay high half a period
+set ref [list 0 0]
 set fb [list 0 0]
+set windows {}
 set k 0
 foreach tin $tins {
-    if {$tin ne "none"} {
-        set rise [expr {$first + $k * $period + $tin * 1e-12}]
-        lappend fb {*}[edge_points $rise 1] {*}[edge_points [expr {$rise + $period / 2}] 0]
+    set rise [expr {$first + $k * $period}]
+    set fall [expr {$rise + $period / 2}]
+    lappend ref {*}[edge_points $rise 1] {*}[edge_points $fall 0]
+    lappend windows [list [expr {$rise - $ramp / 2 - $margin}] [expr {$rise + $ramp / 2 + $margin}]]
+    if {[string is double -strict $tin]} {
+        set delay [expr {$tin * 1e-12}]
+        lappend fb {*}[edge_points [expr {$rise + $delay}] 1] {*}[edge_points [expr {$fall + $delay}] 0]
+        lappend windows [list [expr {$rise + $delay - $ramp / 2 - $margin}] [expr {$rise + $delay + $ramp / 2 + $margin}]]
+    } elseif {$tin ne "none"} {
+        lappend fb {*}[edge_points $rise 1 $tin] {*}[edge_points $fall 0 $tin]
+        lappend windows [list [expr {$rise - $span - $ramp / 2 - $margin}] [expr {$rise + $span + $ramp / 2 + $margin}]]
     }
     incr k
 }
 
-set rstn [list 0 0 {*}[edge_points [expr {$release_ns * 1e-9}] 1]]
-
-# Breakpoints every 0.5 ps around each input edge pair, repeated every period,
-# so the input timing is resolved without a fine step everywhere.
-set brk [list 0 0]
-set t [expr {$first - $window_before}]
-set level 0
-while {$t <= $first + $window_after} {
-    lappend brk [fmt $t] [expr {$level ? 0.1 : 0}]
-    set level [expr {!$level}]
-    set t [expr {$t + $step_fine}]
+# Breakpoints every fine step around each input edge, and optionally a coarser train while
+# the stages decide, so the maximum step can stay large where nothing switches.
+set windows [lsort -real -index 0 $windows]
+set merged {}
+foreach window $windows {
+    lassign $window from to
+    if {[llength $merged] && $from <= [lindex $merged end 1]} {
+        lset merged end 1 [expr {max([lindex $merged end 1], $to)}]
+    } else {
+        lappend merged [list $from $to]
+    }
 }
-lappend brk [fmt $period] 0
+set times {}
+set fine_step [expr {$fine * 1e-12}]
+for {set k 0} {$k < $cycles} {incr k} {
+    set rise [expr {$first + $k * $period}]
+    if {$busy ne {}} {
+        lassign $busy from to step
+        for {set t [expr {$rise + $from}]} {$t <= $rise + $to + 1e-15} {set t [expr {$t + $step}]} {
+            lappend times $t
+        }
+    }
+}
+foreach window $merged {
+    lassign $window from to
+    for {set t $from} {$t <= $to + 1e-15} {set t [expr {$t + $fine_step}]} {
+        lappend times $t
+    }
+}
+set brk [list 0 0]
+set level 0
+set last 0.0
+foreach t [lsort -real -unique $times] {
+    if {$t - $last < 0.05e-12} {
+        continue
+    }
+    set level [expr {!$level}]
+    lappend brk [fmt $t] [expr {$level ? 0.1 : 0}]
+    set last $t
+}
 
 puts "* Bench sources for $bench, written by benches/gen_stimulus.tcl (do not edit):"
 puts "*   tclsh benches/gen_stimulus.tcl $argv"
 puts "* $cycles cycles, stop at [fmt $stop]"
-puts [pwl_source clk clk_src $clk]
-puts [pwl_source ref ref_src $clk]
-puts [pwl_source fb fb_src $fb]
-puts [pwl_source rstn rstn_src $rstn]
-puts "[pwl_source brk brk $brk] r=0"
+if {$rst eq {}} {
+    # rst_n low from the start, then any further low pulses
+    set rstn [list 0 0 {*}[edge_points $release 1]]
+    set last_rise $release
+    foreach {from to} $pulses {
+        if {$from <= $last_rise + $ramp} {
+            fail "rst_n pulses must follow the release and each other"
+        }
+        lappend rstn {*}[edge_points $from 0] {*}[edge_points $to 1]
+        set last_rise $to
+    }
+    puts [pwl_source clk clk_src $ref]
+    puts [pwl_source ref ref_src $ref]
+    puts [pwl_source fb fb_src $fb]
+    puts [pwl_source rstn rstn_src $rstn]
+} else {
+    # rst held from the start, then one pulse after every ref edge
+    lassign $rst delay width
+    set pulse [list 0 {{vdd}} {*}[edge_points [expr {$first / 2}] 0]]
+    for {set k 0} {$k < $cycles} {incr k} {
+        set start [expr {$first + $k * $period + $delay}]
+        lappend pulse {*}[edge_points $start 1] {*}[edge_points [expr {$start + $width}] 0]
+    }
+    puts [pwl_source ref ref_src $ref]
+    puts [pwl_source fb fb_src $fb]
+    puts [pwl_source rst rst_src $pulse]
+}
+puts [pwl_source brk brk $brk]
 puts "rbrk brk 0 1k"

@@ -1,31 +1,40 @@
-* ta_transfer: two-stage time amplifier transfer, Tin = -15 to +15 ps, delay lines as load
-* the encoder library is named here, because $ROOT is expanded in the deck alone
-.param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
-.include benches/converter.spice
+* ta_transfer: two-stage amplifier transfer, Tin = -15 to +15 ps in 1 ps steps
+.include benches/amplifier.spice
 .include benches/stimulus/ta_transfer.spice
 
+* A missing stage edge fails the bench: its measure fails, and its point line reads
+* "missing", which the post script does not accept.
 .control
 set num_threads=1
-save v(vdd) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2)
-tran 1p 137n 0 2p
-let vh = v(vdd)[0]/2
+set numdgt=10
+save v(vdd) v(a1) v(b1) v(a2) v(b2)
+tran 1p 129n 0 20p
+let vh = v(vdd)[0] / 2
 
-* conversion k starts with ref at 1 + 4k ns; each stage's edges come inside that cycle
+* conversion k: ref at 1 + 4k ns, rst 2.5 ns later, so every edge lies between the two
 let conversions = 31
-let tins = vector(31) - 15
 let k = 1
 while k le conversions
-  let t_start = 1n + k * 4n - 0.1n
-  meas tran t_a1 when v(xdut.a1)=$&vh rise=1 td=$&t_start
-  meas tran t_b1 when v(xdut.b1)=$&vh rise=1 td=$&t_start
-  meas tran t_a2 when v(xdut.a2)=$&vh rise=1 td=$&t_start
-  meas tran t_b2 when v(xdut.b2)=$&vh rise=1 td=$&t_start
-  let tin = tins[k - 1]
-  let tout1 = (t_b1 - t_a1) * 1e12
-  let tout2 = (t_b2 - t_a2) * 1e12
-  echo "stage1_point $&tin $&tout1"
-  echo "stage2_point $&tout1 $&tout2"
-  echo "ta_point $&tin $&tout2"
+  let tin = k - 16
+  let t_from = 1n + k * 4n
+  let t_to = t_from + 2.5n
+  let t_a1 = -1
+  let t_b1 = -1
+  let t_a2 = -1
+  let t_b2 = -1
+  meas tran t_a1 when v(a1)=$&vh rise=1 from=$&t_from to=$&t_to
+  meas tran t_b1 when v(b1)=$&vh rise=1 from=$&t_from to=$&t_to
+  meas tran t_a2 when v(a2)=$&vh rise=1 from=$&t_from to=$&t_to
+  meas tran t_b2 when v(b2)=$&vh rise=1 from=$&t_from to=$&t_to
+  if (t_a1 gt 0) and (t_b1 gt 0) and (t_a2 gt 0) and (t_b2 gt 0)
+    let tout1 = (t_b1 - t_a1) * 1e12
+    let tout2 = (t_b2 - t_a2) * 1e12
+    echo "stage1_point $&tin $&tout1"
+    echo "stage2_point $&tout1 $&tout2"
+    echo "ta_point $&tin $&tout2"
+  else
+    echo "ta_point $&tin missing"
+  end
   let k = k + 1
 end
 .endc

@@ -4,45 +4,48 @@
 .include benches/converter.spice
 .include benches/stimulus/tdc_sweep.spice
 
+* Codes and valid are read from the saved vectors rather than by measures, so that the
+* log carries only the figures as "name = value" lines. A code that cannot be read shows
+* as a wrong code (nonmonotonic_steps, missing_codes) and a wrong valid level counts in
+* valid_errors, both held at 0.
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(code3) v(code2) v(code1) v(code0) v(over) v(under) v(valid)
-tran 1p 337n 0 2p
-let vh = v(vdd)[0]/2
+set numdgt=10
+save v(vdd) i(vdd) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(valid)
+tran 1p 337n 0 20p
+let vh = v(vdd)[0] / 2
 let vdd_volts = v(vdd)[0]
+let code_now = (v(code0) gt vh) + 2 * (v(code1) gt vh) + 4 * (v(code2) gt vh) + 8 * (v(code3) gt vh)
+let valid_now = v(valid) gt vh
+let points = length(time)
+echo "clock 1e-09 4e-09"
 
-* codes: conversion k (cycle k, clk rising at 1 + 4k ns) reads out after clk edge k + 2
+* rst_n rises once, before the first falling clk edge
+let t_release = time[floor(mean(v(rst_n) le vh) * points + 0.5)]
+echo "reset_release $&t_release"
+
+* conversion k (cycle k, ref at 1 + 4k ns) reads out in cycle k + 2, sampled at its middle
 let conversions = 81
-let tins = vector(81) * 0.25 - 10
-let valid_errors = 0
 let k = 1
 while k le conversions
+  let tin = (k - 1) * 0.25 - 10
   let t_read = 1n + (k + 2) * 4n + 2n
-  meas tran bit0 find v(code0) at=$&t_read
-  meas tran bit1 find v(code1) at=$&t_read
-  meas tran bit2 find v(code2) at=$&t_read
-  meas tran bit3 find v(code3) at=$&t_read
-  meas tran valid_level find v(valid) at=$&t_read
-  let code = (bit0 gt vh) + 2 * (bit1 gt vh) + 4 * (bit2 gt vh) + 8 * (bit3 gt vh)
-  let tin = tins[k - 1]
+  let code = code_now[floor(mean(time lt t_read) * points + 0.5)]
   echo "tdc_point $&tin $&code"
-  if valid_level lt vh
-    let valid_errors = valid_errors + 1
-  end
   let k = k + 1
 end
 
-* valid must still be low one cycle before the first code
-let t_early = 1n + 2 * 4n + 2n
-meas tran valid_early find v(valid) at=$&t_early
-if valid_early gt vh
-  let valid_errors = valid_errors + 1
+* valid in the middle of every cycle
+let k = 0
+while k lt 84
+  let t_read = 1n + k * 4n + 2n
+  let level = valid_now[floor(mean(time lt t_read) * points + 0.5)]
+  echo "valid_point $&t_read $&level"
+  let k = k + 1
 end
-echo "valid_errors = $&valid_errors"
 
-* power over the 81 conversion cycles, drivers and encoder excluded
-meas tran supply_current avg i(vdd) from=5n to=329n
-let power_mw = -supply_current * vdd_volts * 1e3
-echo "power_mw = $&power_mw"
+* power over the 81 conversion cycles; drivers and encoder draw nothing from vdd
+let supply_mw = -i(vdd) * vdd_volts * 1e3
+meas tran power_mw avg supply_mw from=5n to=329n
 .endc
 .end

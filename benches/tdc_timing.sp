@@ -1,20 +1,33 @@
-* tdc_timing: conversion and reset time, and out-of-range cases, rst_n released in the low half of clk
+* tdc_timing: conversion and reset time, out-of-range cases, and valid around reset
 * the encoder library is named here, because $ROOT is expanded in the deck alone
 .param encoder_lib="$ROOT/build/cosim/tdc_encoder_cosim.so"
 .include benches/converter.spice
 .include benches/stimulus/tdc_timing.spice
 
+* rst_n is released at 3.5 ns (clk low), so the analog reset ends at the clk fall of 7 ns
+* and the cases convert in cycles 2 to 9, the last one with no fb edge. Further rst_n
+* pulses follow: released at 50.0 ns (clk high), and two of 1.7 ns with no clk fall inside,
+* ending 200 ps and 0 ps before the clk edges of 69 and 89 ns.
+*
+* Every edge is measured between the earlier input edge of its case and the next ref
+* edge. A missing edge or a stage node still high at the next ref edge fails the bench:
+* the measure fails, or the case line reads "missing" or lists busy nodes, and the post
+* script does not accept it. Codes and valid levels count in range_errors and valid_errors.
 .control
 set num_threads=1
-save v(vdd) v(ref) v(fb) v(xdut.sample) v(xdut.rst) v(xdut.a) v(xdut.b)
-+ v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.over1) v(xdut.under1) v(xdut.over2) v(xdut.under2)
-+ v(code3) v(code2) v(code1) v(code0) v(over) v(under) v(valid)
-tran 1p 49n 0 2p
-let vh = v(vdd)[0]/2
+set numdgt=10
+save v(vdd) v(ref) v(fb) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(over) v(under) v(valid)
++ v(xdut.rst) v(xdut.sample) v(xdut.a) v(xdut.b) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2)
++ v(xdut.over1) v(xdut.under1) v(xdut.over2) v(xdut.under2)
+tran 1p 109n 0 20p
+let vh = v(vdd)[0] / 2
+let points = length(time)
+let code_now = (v(code0) gt vh) + 2 * (v(code1) gt vh) + 4 * (v(code2) gt vh) + 8 * (v(code3) gt vh)
+let over_now = v(over) gt vh
+let under_now = v(under) gt vh
+let valid_now = v(valid) gt vh
+echo "clock 1e-09 4e-09"
 
-* rst_n rises at 3.5 ns, so rstn_sync follows at the clk fall of 7 ns, the ref edge of
-* cycle 1 (5 ns) comes during reset and is dropped, and the cases run in cycles 2 to 9.
-* Case 8 has no fb edge.
 let cases = 8
 let tins = vector(8)
 let tins[0] = -50
@@ -25,83 +38,123 @@ let tins[4] = 10
 let tins[5] = 20
 let tins[6] = 50
 let tins[7] = 0
-let range_errors = 0
 let c = 0
 while c lt cases
-  let cycle = c + 2
-  let t_start = 1n + cycle * 4n - 0.1n
-  let t_end = t_start + 3.9n
   let tin = tins[c]
+  let t_nominal = 1n + (c + 2) * 4n
+  let t_from = t_nominal - 0.2n
+  let t_to = t_nominal + 0.2n
 
-  * later input edge, at the converter's pins
-  meas tran t_ref when v(ref)=$&vh rise=1 td=$&t_start
+  * input edges at the pins, and the next ref edge that ends the window
+  let t_ref = -1
+  let t_next = -1
+  meas tran t_ref when v(ref)=$&vh rise=1 from=$&t_from to=$&t_to
+  let t_from = t_nominal + 3.8n
+  let t_to = t_nominal + 4.2n
+  meas tran t_next when v(ref)=$&vh rise=1 from=$&t_from to=$&t_to
+  let t_early = t_ref
   let t_later = t_ref
   if c lt 7
-    meas tran t_fb when v(fb)=$&vh rise=1 td=$&t_start
-    if t_fb gt t_ref
+    let t_from = t_nominal - 0.2n
+    let t_to = t_nominal + 0.2n
+    let t_fb = -1
+    meas tran t_fb when v(fb)=$&vh rise=1 from=$&t_from to=$&t_to
+    if t_fb gt t_later
       let t_later = t_fb
+    else
+      let t_early = t_fb
     end
   end
 
-  * thermometer settled when sample rises; idle after the last edge of any stage node
-  meas tran t_sample when v(xdut.sample)=$&vh rise=1 td=$&t_start
-  let t_idle = t_sample
+  * sample, rst falling, and the last edge of every stage node
+  let t_sample = -1
+  let t_rst = -1
+  meas tran t_sample when v(xdut.sample)=$&vh rise=1 from=$&t_early to=$&t_next
+  meas tran t_rst when v(xdut.rst)=$&vh fall=LAST from=$&t_early to=$&t_next
+  let t_last = t_rst
+  let busy = 0
   foreach node xdut.rst xdut.sample xdut.a xdut.b xdut.a1 xdut.b1 xdut.a2 xdut.b2 xdut.over1 xdut.under1 xdut.over2 xdut.under2
-    meas tran t_last when v($node)=$&vh cross=LAST from=$&t_start to=$&t_end
-    if t_last gt t_idle
-      let t_idle = t_last
+    meas tran node_high max v($node) from=$&t_early to=$&t_next
+    if node_high gt vh
+      meas tran node_edge when v($node)=$&vh cross=LAST from=$&t_early to=$&t_next
+      if node_edge gt t_last
+        let t_last = node_edge
+      end
+    end
+    meas tran node_end find v($node) at=$&t_next
+    if node_end gt vh
+      let busy = busy + 1
+      echo "busy_node $&tin $node"
     end
   end
-  let conversion_ns = (t_sample - t_later) * 1e9
-  let reset_ns = (t_idle - t_later) * 1e9
-  echo "conversion_ns = $&conversion_ns"
-  echo "reset_ns = $&reset_ns"
+  let conversion_time = (t_sample - t_later) * 1e9
+  let reset_time = (t_last - t_later) * 1e9
 
-  * code of this case, two cycles later
-  let t_read = 1n + (cycle + 2) * 4n + 2n
-  meas tran bit0 find v(code0) at=$&t_read
-  meas tran bit1 find v(code1) at=$&t_read
-  meas tran bit2 find v(code2) at=$&t_read
-  meas tran bit3 find v(code3) at=$&t_read
-  meas tran over_level find v(over) at=$&t_read
-  meas tran under_level find v(under) at=$&t_read
-  let code = (bit0 gt vh) + 2 * (bit1 gt vh) + 4 * (bit2 gt vh) + 8 * (bit3 gt vh)
-  let over_flag = over_level gt vh
-  let under_flag = under_level gt vh
-  echo "timing_point $&tin $&code $&over_flag $&under_flag $&conversion_ns $&reset_ns"
-
-  * expected: full scale with its flag beyond range, centre code at zero
-  if (c eq 0) and ((code ne 0) or (under_flag ne 1))
-    let range_errors = range_errors + 1
-  end
-  if ((c eq 6) or (c eq 7)) and ((code ne 15) or (over_flag ne 1))
-    let range_errors = range_errors + 1
-  end
-  if (c eq 3) and ((code lt 7) or (code gt 9))
-    let range_errors = range_errors + 1
-  end
-  if (c gt 0) and (c lt 7)
-    if code lt code_before
-      let range_errors = range_errors + 1
+  * code and flags of this case, two cycles later
+  let t_read = t_nominal + 10n
+  let index = floor(mean(time lt t_read) * points + 0.5)
+  let code = code_now[index]
+  let over_flag = over_now[index]
+  let under_flag = under_now[index]
+  let found = (t_ref gt 0) and (t_next gt 0) and (t_early gt 0) and (t_sample gt 0) and (t_rst gt 0)
+  if c lt 7
+    if found
+      echo "timing_case $&tin $&conversion_time $&reset_time $&busy $&code $&over_flag $&under_flag"
+    else
+      echo "timing_case $&tin missing"
+    end
+  else
+    if found
+      echo "timing_case none $&conversion_time $&reset_time $&busy $&code $&over_flag $&under_flag"
+    else
+      echo "timing_case none missing"
     end
   end
-  let code_before = code
   let c = c + 1
 end
-echo "range_errors = $&range_errors"
 
-* valid: low at the read-out slot before the first case, high at the first case's
-let valid_errors = 0
-let t_early = 1n + 3 * 4n + 2n
-let t_first = 1n + 4 * 4n + 2n
-meas tran valid_early find v(valid) at=$&t_early
-meas tran valid_first find v(valid) at=$&t_first
-if valid_early gt vh
-  let valid_errors = valid_errors + 1
+* rst_n edges, each within 0.3 ns of where the sources put it
+let releases = vector(4)
+let releases[0] = 3.5n
+let releases[1] = 50.0n
+let releases[2] = 68.8n
+let releases[3] = 89.0n
+let asserts = vector(3)
+let asserts[0] = 47.5n
+let asserts[1] = 67.1n
+let asserts[2] = 87.3n
+let e = 0
+while e lt 4
+  let t_from = releases[e] - 0.3n
+  let t_to = releases[e] + 0.3n
+  let t_edge = -1
+  meas tran t_edge when v(rst_n)=$&vh rise=1 from=$&t_from to=$&t_to
+  if t_edge gt 0
+    echo "reset_release $&t_edge"
+  else
+    echo "reset_release missing"
+  end
+  if e lt 3
+    let t_from = asserts[e] - 0.3n
+    let t_to = asserts[e] + 0.3n
+    let t_edge = -1
+    meas tran t_edge when v(rst_n)=$&vh fall=1 from=$&t_from to=$&t_to
+    if t_edge gt 0
+      echo "reset_assert $&t_edge"
+    else
+      echo "reset_assert missing"
+    end
+  end
+  let e = e + 1
 end
-if valid_first lt vh
-  let valid_errors = valid_errors + 1
+
+* valid in the middle of every cycle
+let k = 0
+while k lt 27
+  let t_read = 1n + k * 4n + 2n
+  let level = valid_now[floor(mean(time lt t_read) * points + 0.5)]
+  echo "valid_point $&t_read $&level"
+  let k = k + 1
 end
-echo "valid_errors = $&valid_errors"
 .endc
 .end

@@ -123,3 +123,64 @@ not built, and the part is listed in ``signoff/pending``.
        counts three edges from there.
      - Rows ``valid_after_reset`` (release in the low half, ``tdc_timing``) and
        ``valid_after_reset_early`` (high half, ``tdc_sweep``).
+   * - L1
+     - After each conversion a second sample and rst fired: the reset rippled through the
+       stages in about 0.7 ns while rst lasted 0.64 ns, so a2 and b2 were still high when rst
+       ended, the lines relaunched and the second rst covered the next ref edge.
+     - serious
+     - rst clears every vernier buffer output and every completion output (a1, b1, a2, b2)
+       directly, in parallel, so every stage node is idle well inside the pulse.
+     - ``tdc_timing`` (``reset_ns`` to the last edge of any stage node, every node idle at the
+       next ref edge) and the saved run of three back-to-back conversions in the design notes.
+   * - L2
+     - A meas with td alone found the next cycle's edge when this cycle's was missing, and a
+       failed meas kept its old value, so ta_transfer's 31 points came as 16 equal pairs.
+     - serious
+     - Every meas is bounded to its own cycle, and a missing edge fails the run or counts in
+       an error figure held at zero.
+     - The bench decks themselves, and the measurement scripts' tests with a missing point.
+   * - L3
+     - 3.16 ns from the input edges to the end of rst at typical, with the stages at a 13th
+       of their gain, against 1.84 ns budgeted and 3.5 ns allowed at slow.
+     - serious
+     - A time budget per block at typical: input pair 0.06 ns, stage 1 0.35 ns, stage 2
+       1.0 ns, a2/b2 to sample 0.3 ns, sample to the end of rst 0.25 ns.
+     - The timeline per block in the design notes; rows ``conversion_time`` and
+       ``reset_time`` at slow_hot and slow_cold.
+   * - L4
+     - The slow vernier buffer was the fast buffer with a MIM capacitor on its inner node, so
+       Tv tracked the capacitor and the large capacitor slowed the reset.
+     - serious
+     - Slow and fast buffers differ in the drive of their timed devices, with equal output
+       loads.
+     - Tv1 and Tv2 fitted by ``ta_transfer`` at every corner.
+   * - L5
+     - About 7 s of CPU a simulated ns for the whole converter: listed as they were, the
+       benches would have taken CI past its hour.
+     - serious
+     - The amplifier benches simulate the input pair and both stages alone, the offset uses a
+       short search, and the maximum step is relaxed where nothing switches.
+     - CPU time of every bench in the design notes, and the CI wall time.
+   * - L6
+     - Estimated wire loads were kit MIM capacitors of at least 2 fF, mixed with the designed
+       capacitors.
+     - minor
+     - Designed capacitors stay kit devices; wire estimates are plain capacitors named
+       ``cw_...``, sized from the expected wire length.
+     - Reading of the cell files; a drawn cell drops its ``cw_`` capacitors.
+   * - L7
+     - A short rst_n pulse with no falling clk edge inside it skipped the reset synchroniser
+       (rstn_sync was rst_n AND a flip-flop that could still hold 1), so valid could rise on
+       bits that no conversion wrote.
+     - serious
+     - Two synchroniser stages cleared asynchronously while rst_n is low; the analog rst
+       follows the first, the encoder the second, one clk period later.
+     - ``tdc_timing`` reset cases (a 1.7 ns rst_n pulse ending just before a rising clk edge,
+       releases in both halves of clk), row ``valid_after_reset``.
+   * - L8
+     - tdc_timing's idle window ended 0.1 ns before the next cycle, so a reset that overran
+       it read as a pass.
+     - serious
+     - Each case is measured up to the next ref edge, rst's falling edge is measured
+       explicitly, every listed node must be idle there, and a failed meas fails the run.
+     - ``tdc_timing`` (``idle_errors`` held at zero).

@@ -50,6 +50,7 @@ foreach transition $transitions {
 logpoints::figure nonmonotonic_steps $decreases
 logpoints::figure missing_codes $missing
 logpoints::figure codes_spanned [llength $codes]
+logpoints::figure valid_errors [logpoints::valid_errors $path]
 
 # mean code width between the outer transitions
 if {[llength $transitions] < 2} {

@@ -72,4 +72,15 @@ test offset-no-points {a log without points fails} -body {
     lindex [run_offset [write_case offset_empty.log {"tran done" "ta_pointer 1 2"}]] 0
 } -result 1
 
+test offset-missing-edge {a search point whose edge the bench did not find fails} -body {
+    lassign [run_offset [write_case offset_missing_edge.log {"ta_point 0 65.1" "ta_point -4 -70.5" "ta_point -1.92 missing"}]] status output
+    list $status [string match "*not a number*" $output]
+} -result {1 1}
+
+# the points of a search as the bench prints them, crossing between the last two
+test offset-search {a search ending in a tight bracket} -body {
+    lassign [run_offset [write_case offset_search.log {"ta_point 0 -147.5" "ta_point 4 -15.9" "ta_point 6 48.7" "ta_point 4.49 -0.03" "ta_point 4.5 0.3"}]] status output
+    list $status [format %.4f [figure $output offset_ps]]
+} -result {0 4.4909}
+
 cleanupTests

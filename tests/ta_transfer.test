@@ -161,4 +161,9 @@ test transfer-bad-stage {stage lines with no consistent fit fail} -body {
     lindex [run_transfer [write_case transfer_bad_stage.log $lines]] 0
 } -result 1
 
+test transfer-missing-edge {a point whose edge the bench did not find fails} -body {
+    lassign [run_transfer [write_case transfer_missing_edge.log [linsert [sweep {linear 32.0 0.0}] 5 "ta_point 3.5 missing"]]] status output
+    list $status [string match "*not a number*" $output]
+} -result {1 1}
+
 cleanupTests

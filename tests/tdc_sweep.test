@@ -6,7 +6,15 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-proc write_case {name lines} {
+# valid as the synchroniser gives it for rst_n released at 2 ns: low until 13 ns
+set valid_good {"clock 1e-09 4e-09" "reset_release 2e-09" "valid_point 3e-09 0"
+    "valid_point 7e-09 0" "valid_point 1.1e-08 0" "valid_point 1.5e-08 1" "valid_point 1.9e-08 1"}
+
+proc write_case {name lines {valid {}}} {
+    if {$valid eq {}} {
+        set valid $::valid_good
+    }
+    lappend lines {*}$valid
     set path [file join $::cases $name]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -75,6 +83,44 @@ test sweep-short-line {a tagged line with one field fails} -body {
 
 test sweep-missing-file {a missing log fails} -body {
     lindex [run_sweep [file join $cases no_such.log]] 0
+} -result 1
+
+test sweep-valid-good {valid low before the first code and high from it} -body {
+    lassign [run_sweep [write_case sweep_valid_good.log [staircase 12]]] status output
+    list $status [figure $output valid_errors]
+} -result {0 0}
+
+test sweep-valid-early {valid one cycle early counts once} -body {
+    set valid [lreplace $valid_good 4 4 "valid_point 1.1e-08 1"]
+    lassign [run_sweep [write_case sweep_valid_early.log [staircase 12] $valid]] status output
+    list $status [figure $output valid_errors]
+} -result {0 1}
+
+test sweep-valid-late {valid one cycle late counts once} -body {
+    set valid [lreplace $valid_good 5 5 "valid_point 1.5e-08 0"]
+    lassign [run_sweep [write_case sweep_valid_late.log [staircase 12] $valid]] status output
+    list $status [figure $output valid_errors]
+} -result {0 1}
+
+test sweep-valid-inverted {valid inverted at every sample counts every sample} -body {
+    set valid [lrange $valid_good 0 1]
+    foreach {time level} {3e-09 1 7e-09 1 1.1e-08 1 1.5e-08 0 1.9e-08 0} {
+        lappend valid "valid_point $time $level"
+    }
+    lassign [run_sweep [write_case sweep_valid_inverted.log [staircase 12] $valid]] status output
+    list $status [figure $output valid_errors]
+} -result {0 5}
+
+test sweep-valid-absent {a log without valid samples fails} -body {
+    lindex [run_sweep [write_case sweep_valid_absent.log [staircase 12] [lrange $valid_good 0 1]]] 0
+} -result 1
+
+test sweep-valid-no-release {a log without the rst_n release fails} -body {
+    lindex [run_sweep [write_case sweep_valid_no_release.log [staircase 12] [lreplace $valid_good 1 1]]] 0
+} -result 1
+
+test sweep-valid-garbled {a valid level that is not 0 or 1 fails} -body {
+    lindex [run_sweep [write_case sweep_valid_garbled.log [staircase 12] [lreplace $valid_good 3 3 "valid_point 7e-09 0.6"]]] 0
 } -result 1
 
 test sweep-default-log {the log defaults to SIGNOFF_DIR/run.log} -body {

@@ -1,123 +1,152 @@
-* delay_line: two tapped lines sampled by TSPC flip-flops, with time-outs and sample
+* delay_line: two complementary inverter lines sampled by TSPC flip-flops, with time-outs and sample
 
-.subckt dl_tap in out rst rstb vdd vss
-* NAND2 with rstb, falling stage
-xp1 mid in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ only the idle restore rides on the pmos
-xp2 mid rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ forces mid high during rst, speed not needed
-xn1 mid in x1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ sets the falling half of the tap delay
-xn2 x1 rstb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same as xn1 in the stack
+* input gates, the only load on a2 and b2
+.subckt dl_inputs a2 b2 a2n b2n vdd vss
+xpa a2n a2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input load fixed with the stage-2 designer
+xna a2n a2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input load fixed with the stage-2 designer
+xpb b2n b2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same as xpa
+xnb b2n b2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ same as xna
+cw_a2 a2 vss 2f
+cw_b2 b2 vss 2f
+cw_a2n a2n vss 1f
+cw_b2n b2n vss 1f
+.ends dl_inputs
 
-* NOR2 with rst, rising stage
-xp3 y1 rst vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ rst device at the rail, same width as xp4
-xp4 out mid y1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ sets the rising half of the tap delay
-xn3 out mid vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ idle restore only
-xn4 out rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clears the tap during rst
-
-* equal wire load on every tap
-xc1 out vss cap_cmim w=1.14u l=1.14u $ tap to flip-flop wire, same on every tap
+* One tap: r rises and f falls when the edge passes. rst pulls every r low against its driver,
+* and each f then follows through its own inverter, so all taps clear in parallel.
+.subckt dl_tap fin rin r f rst rstb vdd vss
+xpr r fin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ tap delay, wide against the fixed loads
+xnr r fin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ tap delay, idle restore
+xpf f rin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ tap delay, idle restore
+xnf f rin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ tap delay, wide against the fixed loads
+xpxr r f vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnxr r f vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xpxf f r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnxf f r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnrst r rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ overrides xpr, so r clears without waiting
+xprst f rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ helps f up, and matches the drain on r
+xpd fd f vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ dummy of the flip-flop input on r, pmos side
+xnd fd f vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ dummy of the flip-flop input on r, nmos side
+cw_r r vss 1f
+cw_f f vss 1f
 .ends dl_tap
+
+* flip-flop input replica for the taps that carry no flip-flop
+.subckt dl_load in vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ same gate as the flip-flop input
+xn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same gate as the flip-flop input
+.ends dl_load
+
+* Launch: a NOR with rst, then a split into a falling and a rising edge for tap 1. The
+* pass gate stands in for the split inverter, so both edges leave together.
+.subckt dl_launch inn fin rin rst rstb vdd vss
+xpl1 lp rst vdd vdd sg13_lv_pmos w=4.7u l=0.13u ng=1 $ cuts the launch in rst, sets the half-tap offset with xpl2
+xpl2 l inn lp vdd sg13_lv_pmos w=4.2u l=0.13u ng=1 $ launch delay, tuned on the measured thresholds
+xnl l inn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
+xnlr l rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ clears the launch node in rst
+xps fin l vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ idle restore
+xns fin l vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ falling edge into tap 1, matched to the pass gate
+xntg l vdd rin vss sg13_lv_nmos w=2u l=0.13u ng=1 $ pass gate, delay matched to xns
+xptg l vss rin vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pass gate, delay matched to xns
+xnrr rin rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ clears rin in rst
+cw_l l vss 0.5f
+.ends dl_launch
+
+* Line clock: rises on the opposite input (oppn falling) or on the own time-out (last falling).
+* rst disarms it, and it re-arms only once both inputs are idle after rst, so a stage that
+* clears late cannot clock the flip-flops again.
+.subckt dl_clock oppn last ck gb rst vdd vss
+xpa1 ar rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ arm latch, logic only
+xpa2 arm arb ar vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series with xpa1
+xna1 arm rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms on rst, fast
+xna2 arm arb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
+xpb1 bp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
+xpb2 bp last vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
+xpb3 arb arm bp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series with xpb1 and xpb2
+xnb1 arb oppn bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ re-arms once both inputs are idle
+xnb2 bn last vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnb1
+xnb3 arb arm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
+
+xpg1 g oppn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ rising clock edge, light load on oppn
+xpg2 g last vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ time-out edge, same as xpg1
+xng1 g oppn gn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
+xng2 gn last vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
+xpe1 gb g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ idle restore
+xpe2 gb arm vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ drops the clock quickly in rst
+xne1 gb g ge vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ timed falling edge, stacked
+xne2 ge arm vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ series with xne1
+xp2 ck gb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ drives eight flip-flop clocks and the wire
+xn2 ck gb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ clock low only after the conversion
+cw_g g vss 0.5f
+cw_ck ck vss 4f
+.ends dl_clock
 
 .subckt delay_line a2 b2 over under rst therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 flag_over flag_under sample vdd vss
 
-* local rst buffers, so rst sees one gate
-xpr0 rstb0 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ the only load on rst
-xnr0 rstb0 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ the only load on rst
-xpr1 rsti rstb0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the NOR inputs of every tap
-xnr1 rsti rstb0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the NOR inputs of every tap
-xpr2 rstbi rsti vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the NAND inputs of every tap
-xnr2 rstbi rsti vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the NAND inputs of every tap
-xcr1 rsti vss cap_cmim w=2.28u l=2.28u $ runs along both lines
-xcr2 rstbi vss cap_cmim w=2.28u l=2.28u $ runs along both lines
+* local rst buffers, one for each line's tap clears
+xpr0 rsn rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ drives both line buffers
+xnr0 rsn rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives both line buffers
+xprp rslp rsn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 $ nine r clears of line_p, about 40 fF
+xnrp rslp rsn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ nine r clears of line_p, about 40 fF
+xprn rsln rsn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 $ same as xprp for line_n
+xnrn rsln rsn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as xprp for line_n
+xprb rsbl rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ f-node helpers of both lines
+xnrb rsbl rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ f-node helpers of both lines, fast fall
+cw_rslp rslp vss 3f
+cw_rsln rsln vss 3f
+cw_rsbl rsbl vss 3f
 
-* input gates, one each so a2 and b2 see the same load
-xpa a2n a2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input load on a2 kept small
-xna a2n a2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input load on a2 kept small
-xpb b2n b2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ input load on b2 kept small
-xnb b2n b2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input load on b2 kept small
-xca a2n vss cap_cmim w=1.14u l=1.14u $ wire to launch and clock gates
-xcb b2n vss cap_cmim w=1.14u l=1.14u $ wire to launch and clock gates
+xin a2 b2 a2n b2n vdd vss dl_inputs
 
-* line_p launch, sets the half-tap offset against the clock path
-xpl1p l1p a2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl1p l1p a2n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xpl2p l2p l1p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl2p l2p l1p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xpl3p tp0 l2p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl3p tp0 l2p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
+* line_p, launched by a2
+xlp a2n fp0 rp0 rslp rsbl vdd vss dl_launch
+xtp1 fp0 rp0 rp1 fp1 rslp rsbl vdd vss dl_tap
+xtp2 fp1 rp1 rp2 fp2 rslp rsbl vdd vss dl_tap
+xtp3 fp2 rp2 rp3 fp3 rslp rsbl vdd vss dl_tap
+xtp4 fp3 rp3 rp4 fp4 rslp rsbl vdd vss dl_tap
+xtp5 fp4 rp4 rp5 fp5 rslp rsbl vdd vss dl_tap
+xtp6 fp5 rp5 rp6 fp6 rslp rsbl vdd vss dl_tap
+xtp7 fp6 rp6 rp7 fp7 rslp rsbl vdd vss dl_tap
+xtp8 fp7 rp7 rp8 fp8 rslp rsbl vdd vss dl_tap
+xldp8 rp8 vdd vss dl_load
 
-* line_p taps and dummy tap
-xtp1 tp0 tp1 rsti rstbi vdd vss dl_tap
-xtp2 tp1 tp2 rsti rstbi vdd vss dl_tap
-xtp3 tp2 tp3 rsti rstbi vdd vss dl_tap
-xtp4 tp3 tp4 rsti rstbi vdd vss dl_tap
-xtp5 tp4 tp5 rsti rstbi vdd vss dl_tap
-xtp6 tp5 tp6 rsti rstbi vdd vss dl_tap
-xtp7 tp6 tp7 rsti rstbi vdd vss dl_tap
-xtpd tp7 tpd rsti rstbi vdd vss dl_tap
-xpdp tpdn tpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ time-out only
-xndp tpdn tpd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ time-out only
+* line_n, launched by b2
+xln b2n fn0 rn0 rsln rsbl vdd vss dl_launch
+xtn1 fn0 rn0 rn1 fn1 rsln rsbl vdd vss dl_tap
+xtn2 fn1 rn1 rn2 fn2 rsln rsbl vdd vss dl_tap
+xtn3 fn2 rn2 rn3 fn3 rsln rsbl vdd vss dl_tap
+xtn4 fn3 rn3 rn4 fn4 rsln rsbl vdd vss dl_tap
+xtn5 fn4 rn4 rn5 fn5 rsln rsbl vdd vss dl_tap
+xtn6 fn5 rn5 rn6 fn6 rsln rsbl vdd vss dl_tap
+xtn7 fn6 rn6 rn7 fn7 rsln rsbl vdd vss dl_tap
+xtn8 fn7 rn7 rn8 fn8 rsln rsbl vdd vss dl_tap
+xtn9 fn8 rn8 rn9 fn9 rsln rsbl vdd vss dl_tap
+xldn9 rn9 vdd vss dl_load
 
-* line_n launch, sets the half-tap offset against the clock path
-xpl1n l1n b2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl1n l1n b2n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xpl2n l2n l1n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl2n l2n l1n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xpl3n tn0 l2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-xnl3n tn0 l2n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ launch delay, tuned with the thresholds
-
-* line_n taps and dummy tap
-xtn1 tn0 tn1 rsti rstbi vdd vss dl_tap
-xtn2 tn1 tn2 rsti rstbi vdd vss dl_tap
-xtn3 tn2 tn3 rsti rstbi vdd vss dl_tap
-xtn4 tn3 tn4 rsti rstbi vdd vss dl_tap
-xtn5 tn4 tn5 rsti rstbi vdd vss dl_tap
-xtn6 tn5 tn6 rsti rstbi vdd vss dl_tap
-xtn7 tn6 tn7 rsti rstbi vdd vss dl_tap
-xtn8 tn7 tn8 rsti rstbi vdd vss dl_tap
-xtnd tn8 tnd rsti rstbi vdd vss dl_tap
-xpdn tndn tnd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ time-out only
-xndn tndn tnd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ time-out only
-
-* flop clocks, first of the opposite input or the own dummy tap
-xpmckp1 ckp0 b2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ rising edge from the opposite input
-xpmckp2 ckp0 tpdn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ time-out, same as the other input
-xnmckp1 ckp0 b2n xckp vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ idle restore
-xnmckp2 xckp tpdn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ idle restore
-xpckp1 ckp1 ckp0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ taper to the clock driver
-xnckp1 ckp1 ckp0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ taper to the clock driver
-xpckp2 ckp ckp1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ drives eight flip-flop clocks
-xnckp2 ckp ckp1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ drives eight flip-flop clocks
-xcckp ckp vss cap_cmim w=2.28u l=2.28u $ clock wire along the line
-xpmckn1 ckn0 a2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ rising edge from the opposite input
-xpmckn2 ckn0 tndn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ time-out, same as the other input
-xnmckn1 ckn0 a2n xckn vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ idle restore
-xnmckn2 xckn tndn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ idle restore
-xpckn1 ckn1 ckn0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ taper to the clock driver
-xnckn1 ckn1 ckn0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ taper to the clock driver
-xpckn2 ckn ckn1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ drives eight flip-flop clocks
-xnckn2 ckn ckn1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ drives eight flip-flop clocks
-xcckn ckn vss cap_cmim w=2.28u l=2.28u $ clock wire along the line
+* line clocks, the opposite input or the own time-out
+xckp b2n fp8 ckp gbp rst vdd vss dl_clock
+xckn a2n fn9 ckn gbn rst vdd vss dl_clock
 
 * line_p flip-flops, a reached tap reads 1
-xfp1 tp1 ckp therm9 vdd vss tspc_dff
-xfp2 tp2 ckp therm10 vdd vss tspc_dff
-xfp3 tp3 ckp therm11 vdd vss tspc_dff
-xfp4 tp4 ckp therm12 vdd vss tspc_dff
-xfp5 tp5 ckp therm13 vdd vss tspc_dff
-xfp6 tp6 ckp therm14 vdd vss tspc_dff
-xfp7 tp7 ckp therm15 vdd vss tspc_dff
+xfp1 rp1 ckp therm9 vdd vss tspc_dff
+xfp2 rp2 ckp therm10 vdd vss tspc_dff
+xfp3 rp3 ckp therm11 vdd vss tspc_dff
+xfp4 rp4 ckp therm12 vdd vss tspc_dff
+xfp5 rp5 ckp therm13 vdd vss tspc_dff
+xfp6 rp6 ckp therm14 vdd vss tspc_dff
+xfp7 rp7 ckp therm15 vdd vss tspc_dff
 * matches the clock load of line_n
 xfpx vss ckp qpx vdd vss tspc_dff
 
-* line_n flip-flops, inverted so a reached tap reads 0
-xfn1 tn1 ckn qn1 vdd vss tspc_dff
-xfn2 tn2 ckn qn2 vdd vss tspc_dff
-xfn3 tn3 ckn qn3 vdd vss tspc_dff
-xfn4 tn4 ckn qn4 vdd vss tspc_dff
-xfn5 tn5 ckn qn5 vdd vss tspc_dff
-xfn6 tn6 ckn qn6 vdd vss tspc_dff
-xfn7 tn7 ckn qn7 vdd vss tspc_dff
-xfn8 tn8 ckn qn8 vdd vss tspc_dff
+* line_n flip-flops, inverted and reversed so a reached tap reads 0
+xfn1 rn1 ckn qn1 vdd vss tspc_dff
+xfn2 rn2 ckn qn2 vdd vss tspc_dff
+xfn3 rn3 ckn qn3 vdd vss tspc_dff
+xfn4 rn4 ckn qn4 vdd vss tspc_dff
+xfn5 rn5 ckn qn5 vdd vss tspc_dff
+xfn6 rn6 ckn qn6 vdd vss tspc_dff
+xfn7 rn7 ckn qn7 vdd vss tspc_dff
+xfn8 rn8 ckn qn8 vdd vss tspc_dff
 xpo1 therm8 qn1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the output wire
 xno1 therm8 qn1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the output wire
 xpo2 therm7 qn2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the output wire
@@ -135,45 +164,49 @@ xno7 therm2 qn7 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the output wir
 xpo8 therm1 qn8 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the output wire
 xno8 therm1 qn8 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the output wire
 
-* output wires
-xct1 therm1 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct2 therm2 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct3 therm3 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct4 therm4 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct5 therm5 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct6 therm6 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct7 therm7 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct8 therm8 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct9 therm9 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct10 therm10 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct11 therm11 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct12 therm12 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct13 therm13 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct14 therm14 vss cap_cmim w=2.28u l=2.28u $ output wire
-xct15 therm15 vss cap_cmim w=2.28u l=2.28u $ output wire
+* output wires to the encoder
+cw_therm1 therm1 vss 2f
+cw_therm2 therm2 vss 2f
+cw_therm3 therm3 vss 2f
+cw_therm4 therm4 vss 2f
+cw_therm5 therm5 vss 2f
+cw_therm6 therm6 vss 2f
+cw_therm7 therm7 vss 2f
+cw_therm8 therm8 vss 2f
+cw_therm9 therm9 vss 2f
+cw_therm10 therm10 vss 2f
+cw_therm11 therm11 vss 2f
+cw_therm12 therm12 vss 2f
+cw_therm13 therm13 vss 2f
+cw_therm14 therm14 vss 2f
+cw_therm15 therm15 vss 2f
 
-* flag flops, clocked once both lines are sampled
-xpf1 ckf0 ckp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on the clock nets
-xpf2 ckf0 ckn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ light load on the clock nets
-xnf1 ckf0 ckp xf vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ light load on the clock nets
-xnf2 xf ckn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ light load on the clock nets
-xpf ckf ckf0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ two flip-flop clocks and the sample chain
-xnf ckf ckf0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ two flip-flop clocks and the sample chain
+* flag flip-flops, clocked once both lines are sampled
+xpf1 xf gbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ stacked, the timed rising edge
+xpf2 ckf gbn xf vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ stacked, the timed rising edge
+xnf1 ckf gbp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
+xnf2 ckf gbn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
 xfo over ckf flag_over vdd vss tspc_dff
 xfu under ckf flag_under vdd vss tspc_dff
-xcfo flag_over vss cap_cmim w=2.28u l=2.28u $ output wire
-xcfu flag_under vss cap_cmim w=2.28u l=2.28u $ output wire
+cw_ckf ckf vss 1f
+cw_flag_over flag_over vss 2f
+cw_flag_under flag_under vss 2f
 
-* sample, delayed past clock to q and cleared directly by rst
-xps1 s1 ckf vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xns1 s1 ckf vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xps2 s2 s1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xns2 s2 s1 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xps3 s3 s2 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xns3 s3 s2 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ slow on purpose, covers clock to q
-xpq1 ys s3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives sample to reset_gen
-xpq2 sample rsti ys vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as xps1 in the stack
-xnq1 sample s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
-xnq2 sample rsti vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls sample down as soon as rst arrives
-xcs sample vss cap_cmim w=2.28u l=2.28u $ wire to reset_gen
+* Sample rises one gate pair after the flag clock. rst clears it and sets dis, which holds it
+* low until the flag clock has fallen, because the clocks fall only after rst has ended.
+xps1 sd ckf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ delay covers the flag clock to q
+xns1 sd ckf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ delay covers the flag clock to q
+xpd1 dp rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xpd2 disb dis dp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xpd3 disb ckf dp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xnd1 disb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sets dis as soon as rst arrives
+xnd2 disb dis dn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds dis while ckf is high
+xnd3 dn ckf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnd2
+xpd4 dis disb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ fast clear of sample
+xnd4 dis disb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic only
+xpq1 ys sd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ drives sample to reset_gen
+xpq2 sample dis ys vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ series with xpq1
+xnq1 sample sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
+xnq2 sample dis vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample
+cw_sample sample vss 2f
 .ends delay_line

@@ -6,5 +6,5 @@ xn1 yb a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ parallel pull-down, near min
 xn2 yb b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ parallel pull-down, near minimum
 xp3 y yb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the flag wire to the flag flop
 xn3 y yb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ half the pmos
-xc1 y vss cap_cmim w=2.28u l=2.28u $ wire to the delay line
+cw_y y vss 2f
 .ends flag_or

@@ -1,81 +1,95 @@
-* reset_gen: self-timed reset pulse and synchronised reset release
+* reset_gen: self-timed reset pulse after each conversion, and the rst_n synchroniser
+
+* Falling-edge flip-flop with asynchronous clear (clrn low clears q). Static, so a short
+* rst_n pulse with no clock edge inside it still clears it.
+.subckt rg_dff d clk clkb clrn clr q vdd vss
+xpm1 d clkb m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ master pass gate, open while clk is high
+xnm1 d clk m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ master pass gate, open while clk is high
+xpm2 mb m vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ nand with clrn, logic only
+xpm3 mb clrn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ nand with clrn, logic only
+xnm2 mb m xm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked nand pull-down
+xnm3 xm clrn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stacked nand pull-down
+xpm4 ym mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ master feedback, weak
+xpm5 m clk ym vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ feedback only while clk is low
+xnm4 m clkb zm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ feedback only while clk is low
+xnm5 zm mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ master feedback, weak
+xps1 mb clk s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slave pass gate, open while clk is low
+xns1 mb clkb s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slave pass gate, open while clk is low
+xps2 ys s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with clr, stacked pull-up
+xps3 q clr ys vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nor with clr, stacked pull-up
+xns2 q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
+xns3 q clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears q at once
+xps4 yq q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ slave feedback, weak
+xps5 s clkb yq vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ feedback only while clk is high
+xns4 s clk zq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ feedback only while clk is high
+xns5 zq q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ slave feedback, weak
+.ends rg_dff
+
 .subckt reset_gen sample a b clk rst_n rst rstn_sync vdd vss
 
-* enable, both holds set or clk low
-xpab1 abn a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only, small input load
-xpab2 abn b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only, small input load
-xnab1 abn a xab vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked, a little wider
-xnab2 xab b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked, a little wider
-xpen1 en abn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only
-xpen2 en clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ logic only
-xnen1 en abn xen vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked, a little wider
-xnen2 xen clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked, a little wider
+* clock and clear phases
+xpc clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ trigger gate and two flip-flops
+xnc clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ trigger gate and two flip-flops
+xpk clr rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ two flip-flop clears
+xnk clr rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ two flip-flop clears
 
-* trigger, sample and enable
-xptr1 trn sample vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the critical path from sample
-xptr2 trn en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the critical path from sample
-xntr1 trn sample xtr vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, fast fall starts the pulse
-xntr2 xtr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, fast fall starts the pulse
-xptr3 trig trn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the latch input
-xntr3 trig trn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ half the pmos
+* Trigger, trn low once sample is high, the gate is armed, and either both holds are set or
+* clk is low. Firing disarms it until sample has fallen, so the pulse ends on its own time.
+xpt1 trn sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores trn, not timed
+xpt5 trn armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ releases trn as soon as the pulse starts
+xpt2 tp a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ restores trn, not timed
+xpt3 tp b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ restores trn, not timed
+xpt4 trn clkb tp vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores trn, not timed
+xnt1 trn sample tn vss sg13_lv_nmos w=3u l=0.13u ng=1 $ timed edge from sample, at the output
+xnt5 tn armed tm vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, armed between conversions
+xnt2 tm a tab vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both holds set
+xnt3 tab b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ both holds set
+xnt4 tm clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ or clk low
 
-* pulse latch, x = trig + x*xdb
-* It holds x until the delayed copy has fallen and trig has gone, so the pulse
-* neither ends early when sample drops nor restarts while sample stays high.
-xpl1 xl trig vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ series with the pair below
-xpl2 xb x xl vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ parallel pair, series with xpl1
-xpl3 xb xdb xl vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ parallel pair, series with xpl1
-xnl1 xb trig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sets the latch quickly
-xnl2 xb x xm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ hold path
-xnl3 xm xdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ hold path
-xpl4 x xb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the pulse gate and the delay chain
-xnl4 x xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ half the pmos
+* arm latch, armed = not (p or (not armed and sample))
+xpy sb sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xny sb sample vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xpz1 zp armed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xpz2 z sb zp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
+xnz1 z armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xnz2 z sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
+xpa1 ap p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic only
+xpa2 armed z ap vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic only
+xna1 armed p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms quickly once the pulse starts
+xna2 armed z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 
-* pulse width delay, five slow inverters
-xpd1 d1 x vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long channel sets the pulse width
-xnd1 d1 x vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ long channel sets the pulse width
-xpd2 d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long channel sets the pulse width
-xnd2 d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ long channel sets the pulse width
-xpd3 d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long channel sets the pulse width
-xnd3 d3 d2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ long channel sets the pulse width
-xpd4 d4 d3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ long channel sets the pulse width
-xnd4 d4 d3 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ long channel sets the pulse width
-xpd5 xdb d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sharp edge into the pulse gate
-xnd5 xdb d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sharp edge into the pulse gate
+* Pulse latch. p rises on trn and falls once donen has fallen and trn is gone. It is also
+* held high while the first synchroniser stage is low.
+xpp1 p trn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ timed rising edge starts rst
+xpp2 p s1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds rst during rst_n, prompt start
+xpp3 p pb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ latch feedback
+xnp1 p trn np1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, ends the pulse
+xnp2 np1 s1 np2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, ends the pulse
+xnp3 np2 pb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, ends the pulse
+xpq1 pb p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ends the pulse
+xpq2 pb donen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ends the pulse
+xnq1 pb p nq vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, logic only
+xnq2 nq donen vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, logic only
 
-* pulse gate, pn low during the pulse
-xpp1 pn x vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the rst path
-xpp2 pn xdb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the rst path
-xnp1 pn x xp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, fast fall starts rst
-xnp2 xp xdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, fast fall starts rst
+* width delay, a gate delay so that the width tracks the corners
+xpw1 donen p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the rst width with the latch loop
+xnw1 donen p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sets the rst width with the latch loop
+cw_donen donen vss 1f
 
-* rst also held while rstn_sync is low
-xpr1 r0 pn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ first stage of the rst driver
-xpr2 r0 rstn_sync vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ first stage of the rst driver
-xnr1 r0 pn xr vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ stacked, first stage of the rst driver
-xnr2 xr rstn_sync vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ stacked, first stage of the rst driver
+* rst driver, about 60 gate inputs and 40 fF of wire
+xpr1 r1 p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ taper of four into the driver
+xnr1 r1 p vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ taper of four into the driver
+xpr2 rst r1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=1 $ final driver
+xnr2 rst r1 vss vss sg13_lv_nmos w=16u l=0.13u ng=1 $ final driver, fast end of rst
+cw_rst rst vss 2f
+cw_r1 r1 vss 1f
 
-* rst driver, about 60 gates and 40 fF of wire
-xpr3 r1 r0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ taper of four
-xnr3 r1 r0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ taper of four
-xpr4 rst r1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ final driver, split in two fingers
-xpr5 rst r1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ final driver, second finger
-xnr4 rst r1 vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ final driver, fast release of rst
-xc1 rst vss cap_cmim w=3.42u l=3.42u $ rst leaves the cell
-xc2 r0 vss cap_cmim w=1.14u l=1.14u $ wire
-xc3 r1 vss cap_cmim w=1.14u l=1.14u $ wire
-
-* rst_n release on the falling clk edge
-xpc clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ one flip-flop clock
-xnc clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ one flip-flop clock
-xff rst_n clkb qs vdd vss tspc_dff
-
-* rstn_sync = rst_n and qs, so assertion does not wait for clk
-xps1 sn rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
-xps2 sn qs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
-xns1 sn rst_n xs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked
-xns2 xs qs vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked
-xps3 rstn_sync sn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the encoder reset wire
-xns3 rstn_sync sn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half the pmos
-xc4 rstn_sync vss cap_cmim w=2.28u l=2.28u $ rstn_sync leaves the cell
+* rst_n synchroniser, two stages on the falling clk edge
+xs1 vdd clk clkb rst_n clr s1 vdd vss rg_dff
+xs2 s1 clk clkb rst_n clr s2 vdd vss rg_dff
+xpo1 s2b s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ buffer to the encoder
+xno1 s2b s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ buffer to the encoder
+xpo2 rstn_sync s2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the encoder reset wire
+xno2 rstn_sync s2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the encoder reset wire
+cw_rstn_sync rstn_sync vss 2f
 .ends reset_gen

@@ -2,8 +2,9 @@
 .include benches/amplifier.spice
 .include benches/stimulus/ta_transfer.spice
 
-* A missing stage edge fails the bench: its measure fails, and its point line reads
-* "missing", which the post script does not accept.
+* A missing stage edge prints its point as "missing". Within +-10 ps the post script then
+* fails the run; beyond 10 ps it counts the point in wide_undecided_points, because a
+* stage-2 latch whose input nears its offset may not decide inside the cycle.
 .control
 set num_threads=1
 set numdgt=10
@@ -11,13 +12,14 @@ save v(vdd) v(a1) v(b1) v(a2) v(b2)
 tran 1p 129n 0 20p
 let vh = v(vdd)[0] / 2
 
-* conversion k: ref at 1 + 4k ns, rst 2.5 ns later, so every edge lies between the two
+* conversion k: ref at 1 + 4k ns, rst 3.2 ns later for 300 ps (the slow corners need most of the cycle),
+* so every edge lies between the two
 let conversions = 31
 let k = 1
 while k le conversions
   let tin = k - 16
   let t_from = 1n + k * 4n
-  let t_to = t_from + 2.5n
+  let t_to = t_from + 3.2n
   let t_a1 = -1
   let t_b1 = -1
   let t_a2 = -1

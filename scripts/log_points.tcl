@@ -33,13 +33,17 @@ proc logpoints::read_lines {path} {
 # Returns one list of numbers for every line whose first word is the tag.
 # A tagged line with the wrong number of fields, or a field that is not a
 # number, makes the script fail, because a half-read sweep gives wrong figures.
-proc logpoints::read_points {path tag fields} {
+# A tagged line that ends in the word given as skip (for example "missing") is left out.
+proc logpoints::read_points {path tag fields {skip ""}} {
     set points {}
     set number 0
     foreach line [read_lines $path] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        if {$skip ne "" && [lindex $words end] eq $skip} {
             continue
         }
         set values [lrange $words 1 end]

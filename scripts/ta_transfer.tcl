@@ -155,8 +155,33 @@ proc fit_stage {path tag} {
     return $best
 }
 
+# A stage that did not decide inside its cycle prints "ta_point TIN missing". Within
+# +-10 ps that fails the run; beyond it the point is counted and left out of the wide
+# flatness, which then covers only the points that decided.
+proc undecided_points {path} {
+    set undecided {}
+    set number 0
+    foreach line [logpoints::read_lines $path] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "ta_point" || [lindex $words 2] ne "missing"} {
+            continue
+        }
+        set tin [lindex $words 1]
+        if {[llength $words] != 3 || ![string is double -strict $tin]} {
+            logpoints::fail "$path:$number: garbled line: $line"
+        }
+        if {abs($tin) <= 10.0} {
+            logpoints::fail "$path:$number: no stage edge at Tin = $tin ps"
+        }
+        lappend undecided $tin
+    }
+    return $undecided
+}
+
 set path [logpoints::log_path $argv]
-set points [logpoints::read_points $path ta_point 2]
+set undecided [undecided_points $path]
+set points [logpoints::read_points $path ta_point 2 missing]
 if {[llength $points] == 0} {
     logpoints::fail "$path: no ta_point lines"
 }
@@ -177,7 +202,7 @@ set narrow [dict filter $gains script {magnitude gain} {expr {$magnitude <= 10}}
 if {[dict size $narrow] < 2} {
     logpoints::fail "$path: gain at [dict size $narrow] magnitudes within 10 ps, at least 2 needed"
 }
-if {![dict exists $gains 15]} {
+if {![dict exists $gains 15] && [llength $undecided] == 0} {
     logpoints::fail "$path: the points at +-15 ps are missing"
 }
 if {[dict get $gains 2] == 0.0} {
@@ -189,6 +214,7 @@ dict for {magnitude gain} $narrow {
 }
 logpoints::figure gain_error_pct [flatness $gains 10]
 logpoints::figure gain_error_wide_pct [flatness $gains 15]
+logpoints::figure wide_undecided_points [llength $undecided]
 
 # law of each stage
 foreach stage {1 2} {

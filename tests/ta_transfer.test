@@ -163,7 +163,40 @@ test transfer-bad-stage {stage lines with no consistent fit fail} -body {
 
 test transfer-missing-edge {a point whose edge the bench did not find fails} -body {
     lassign [run_transfer [write_case transfer_missing_edge.log [linsert [sweep {linear 32.0 0.0}] 5 "ta_point 3.5 missing"]]] status output
-    list $status [string match "*not a number*" $output]
+    list $status [string match "*no stage edge at Tin = 3.5 ps*" $output]
+} -result {1 1}
+
+# Beyond 10 ps a stage that did not decide is counted, and the wide flatness covers the
+# points that decided: here the gain grows by 1 % a ps above 10 ps, up to 13 ps.
+proc growing {tin} {
+    set magnitude [expr {abs($tin)}]
+    set gain [expr {$magnitude <= 10 ? 30.0 : 30.0 * (1.0 + 0.01 * ($magnitude - 10))}]
+    expr {$gain * $tin}
+}
+
+test transfer-wide-undecided {undecided points beyond 10 ps are counted, not read} -body {
+    set lines [lmap line [sweep growing] {
+        set tin [lindex $line 1]
+        expr {abs($tin) >= 14 ? "ta_point $tin missing" : $line}
+    }]
+    lassign [run_transfer [write_case transfer_wide_undecided.log $lines]] status output
+    list $status [figure $output wide_undecided_points] \
+        [format %.2f [figure $output gain_error_wide_pct]] [format %.2f [figure $output gain_error_pct]]
+} -result {0 4 3.00 0.00}
+
+test transfer-wide-undecided-one-side {one undecided side at 15 ps, the other read} -body {
+    set lines [lmap line [sweep growing decreasing] {
+        set tin [lindex $line 1]
+        expr {$tin == -15 ? "ta_point $tin missing" : $line}
+    }]
+    lassign [run_transfer [write_case transfer_wide_one_side.log $lines]] status output
+    list $status [figure $output wide_undecided_points] [format %.2f [figure $output gain_error_wide_pct]]
+} -result {0 1 4.00}
+
+test transfer-missing-garbled {a missing line with a garbled Tin fails} -body {
+    lassign [run_transfer [write_case transfer_missing_garbled.log \
+        [linsert [sweep {linear 32.0 0.0}] 3 "ta_point 1x4 missing"]]] status output
+    list $status [string match "*garbled*" $output]
 } -result {1 1}
 
 cleanupTests

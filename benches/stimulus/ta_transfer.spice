@@ -1,5 +1,5 @@
 * Bench sources for ta_transfer, written by benches/gen_stimulus.tcl (do not edit):
-*   tclsh benches/gen_stimulus.tcl ta_transfer -rst 2.5:150 -trail 0 -15:1:15
+*   tclsh benches/gen_stimulus.tcl ta_transfer -rst 3.2:300 -trail 0 -15:1:15
 * 32 cycles, stop at 129000.0000p
 vref ref_src 0 pwl(
 + 0 0
@@ -267,134 +267,134 @@ vrst rst_src 0 pwl(
 + 0 {vdd}
 + 468.7500p {vdd}
 + 531.2500p 0
-+ 3468.7500p 0
-+ 3531.2500p {vdd}
-+ 3618.7500p {vdd}
-+ 3681.2500p 0
-+ 7468.7500p 0
-+ 7531.2500p {vdd}
-+ 7618.7500p {vdd}
-+ 7681.2500p 0
-+ 11468.7500p 0
-+ 11531.2500p {vdd}
-+ 11618.7500p {vdd}
-+ 11681.2500p 0
-+ 15468.7500p 0
-+ 15531.2500p {vdd}
-+ 15618.7500p {vdd}
-+ 15681.2500p 0
-+ 19468.7500p 0
-+ 19531.2500p {vdd}
-+ 19618.7500p {vdd}
-+ 19681.2500p 0
-+ 23468.7500p 0
-+ 23531.2500p {vdd}
-+ 23618.7500p {vdd}
-+ 23681.2500p 0
-+ 27468.7500p 0
-+ 27531.2500p {vdd}
-+ 27618.7500p {vdd}
-+ 27681.2500p 0
-+ 31468.7500p 0
-+ 31531.2500p {vdd}
-+ 31618.7500p {vdd}
-+ 31681.2500p 0
-+ 35468.7500p 0
-+ 35531.2500p {vdd}
-+ 35618.7500p {vdd}
-+ 35681.2500p 0
-+ 39468.7500p 0
-+ 39531.2500p {vdd}
-+ 39618.7500p {vdd}
-+ 39681.2500p 0
-+ 43468.7500p 0
-+ 43531.2500p {vdd}
-+ 43618.7500p {vdd}
-+ 43681.2500p 0
-+ 47468.7500p 0
-+ 47531.2500p {vdd}
-+ 47618.7500p {vdd}
-+ 47681.2500p 0
-+ 51468.7500p 0
-+ 51531.2500p {vdd}
-+ 51618.7500p {vdd}
-+ 51681.2500p 0
-+ 55468.7500p 0
-+ 55531.2500p {vdd}
-+ 55618.7500p {vdd}
-+ 55681.2500p 0
-+ 59468.7500p 0
-+ 59531.2500p {vdd}
-+ 59618.7500p {vdd}
-+ 59681.2500p 0
-+ 63468.7500p 0
-+ 63531.2500p {vdd}
-+ 63618.7500p {vdd}
-+ 63681.2500p 0
-+ 67468.7500p 0
-+ 67531.2500p {vdd}
-+ 67618.7500p {vdd}
-+ 67681.2500p 0
-+ 71468.7500p 0
-+ 71531.2500p {vdd}
-+ 71618.7500p {vdd}
-+ 71681.2500p 0
-+ 75468.7500p 0
-+ 75531.2500p {vdd}
-+ 75618.7500p {vdd}
-+ 75681.2500p 0
-+ 79468.7500p 0
-+ 79531.2500p {vdd}
-+ 79618.7500p {vdd}
-+ 79681.2500p 0
-+ 83468.7500p 0
-+ 83531.2500p {vdd}
-+ 83618.7500p {vdd}
-+ 83681.2500p 0
-+ 87468.7500p 0
-+ 87531.2500p {vdd}
-+ 87618.7500p {vdd}
-+ 87681.2500p 0
-+ 91468.7500p 0
-+ 91531.2500p {vdd}
-+ 91618.7500p {vdd}
-+ 91681.2500p 0
-+ 95468.7500p 0
-+ 95531.2500p {vdd}
-+ 95618.7500p {vdd}
-+ 95681.2500p 0
-+ 99468.7500p 0
-+ 99531.2500p {vdd}
-+ 99618.7500p {vdd}
-+ 99681.2500p 0
-+ 103468.7500p 0
-+ 103531.2500p {vdd}
-+ 103618.7500p {vdd}
-+ 103681.2500p 0
-+ 107468.7500p 0
-+ 107531.2500p {vdd}
-+ 107618.7500p {vdd}
-+ 107681.2500p 0
-+ 111468.7500p 0
-+ 111531.2500p {vdd}
-+ 111618.7500p {vdd}
-+ 111681.2500p 0
-+ 115468.7500p 0
-+ 115531.2500p {vdd}
-+ 115618.7500p {vdd}
-+ 115681.2500p 0
-+ 119468.7500p 0
-+ 119531.2500p {vdd}
-+ 119618.7500p {vdd}
-+ 119681.2500p 0
-+ 123468.7500p 0
-+ 123531.2500p {vdd}
-+ 123618.7500p {vdd}
-+ 123681.2500p 0
-+ 127468.7500p 0
-+ 127531.2500p {vdd}
-+ 127618.7500p {vdd}
-+ 127681.2500p 0
++ 4168.7500p 0
++ 4231.2500p {vdd}
++ 4468.7500p {vdd}
++ 4531.2500p 0
++ 8168.7500p 0
++ 8231.2500p {vdd}
++ 8468.7500p {vdd}
++ 8531.2500p 0
++ 12168.7500p 0
++ 12231.2500p {vdd}
++ 12468.7500p {vdd}
++ 12531.2500p 0
++ 16168.7500p 0
++ 16231.2500p {vdd}
++ 16468.7500p {vdd}
++ 16531.2500p 0
++ 20168.7500p 0
++ 20231.2500p {vdd}
++ 20468.7500p {vdd}
++ 20531.2500p 0
++ 24168.7500p 0
++ 24231.2500p {vdd}
++ 24468.7500p {vdd}
++ 24531.2500p 0
++ 28168.7500p 0
++ 28231.2500p {vdd}
++ 28468.7500p {vdd}
++ 28531.2500p 0
++ 32168.7500p 0
++ 32231.2500p {vdd}
++ 32468.7500p {vdd}
++ 32531.2500p 0
++ 36168.7500p 0
++ 36231.2500p {vdd}
++ 36468.7500p {vdd}
++ 36531.2500p 0
++ 40168.7500p 0
++ 40231.2500p {vdd}
++ 40468.7500p {vdd}
++ 40531.2500p 0
++ 44168.7500p 0
++ 44231.2500p {vdd}
++ 44468.7500p {vdd}
++ 44531.2500p 0
++ 48168.7500p 0
++ 48231.2500p {vdd}
++ 48468.7500p {vdd}
++ 48531.2500p 0
++ 52168.7500p 0
++ 52231.2500p {vdd}
++ 52468.7500p {vdd}
++ 52531.2500p 0
++ 56168.7500p 0
++ 56231.2500p {vdd}
++ 56468.7500p {vdd}
++ 56531.2500p 0
++ 60168.7500p 0
++ 60231.2500p {vdd}
++ 60468.7500p {vdd}
++ 60531.2500p 0
++ 64168.7500p 0
++ 64231.2500p {vdd}
++ 64468.7500p {vdd}
++ 64531.2500p 0
++ 68168.7500p 0
++ 68231.2500p {vdd}
++ 68468.7500p {vdd}
++ 68531.2500p 0
++ 72168.7500p 0
++ 72231.2500p {vdd}
++ 72468.7500p {vdd}
++ 72531.2500p 0
++ 76168.7500p 0
++ 76231.2500p {vdd}
++ 76468.7500p {vdd}
++ 76531.2500p 0
++ 80168.7500p 0
++ 80231.2500p {vdd}
++ 80468.7500p {vdd}
++ 80531.2500p 0
++ 84168.7500p 0
++ 84231.2500p {vdd}
++ 84468.7500p {vdd}
++ 84531.2500p 0
++ 88168.7500p 0
++ 88231.2500p {vdd}
++ 88468.7500p {vdd}
++ 88531.2500p 0
++ 92168.7500p 0
++ 92231.2500p {vdd}
++ 92468.7500p {vdd}
++ 92531.2500p 0
++ 96168.7500p 0
++ 96231.2500p {vdd}
++ 96468.7500p {vdd}
++ 96531.2500p 0
++ 100168.7500p 0
++ 100231.2500p {vdd}
++ 100468.7500p {vdd}
++ 100531.2500p 0
++ 104168.7500p 0
++ 104231.2500p {vdd}
++ 104468.7500p {vdd}
++ 104531.2500p 0
++ 108168.7500p 0
++ 108231.2500p {vdd}
++ 108468.7500p {vdd}
++ 108531.2500p 0
++ 112168.7500p 0
++ 112231.2500p {vdd}
++ 112468.7500p {vdd}
++ 112531.2500p 0
++ 116168.7500p 0
++ 116231.2500p {vdd}
++ 116468.7500p {vdd}
++ 116531.2500p 0
++ 120168.7500p 0
++ 120231.2500p {vdd}
++ 120468.7500p {vdd}
++ 120531.2500p 0
++ 124168.7500p 0
++ 124231.2500p {vdd}
++ 124468.7500p {vdd}
++ 124531.2500p 0
++ 128168.7500p 0
++ 128231.2500p {vdd}
++ 128468.7500p {vdd}
++ 128531.2500p 0
 + )
 vbrk brk 0 pwl(
 + 0 0

@@ -12,14 +12,14 @@ save v(vdd) v(a1) v(b1) v(a2) v(b2)
 tran 1p 129n 0 20p
 let vh = v(vdd)[0] / 2
 
-* conversion k: ref at 1 + 4k ns, rst 3.2 ns later for 300 ps (the slow corners need most of the cycle),
+* conversion k: ref at 1 + 4k ns, rst 3.05 ns later for 250 ps (the slow corners need most of the cycle),
 * so every edge lies between the two
 let conversions = 31
 let k = 1
 while k le conversions
   let tin = k - 16
   let t_from = 1n + k * 4n
-  let t_to = t_from + 3.2n
+  let t_to = t_from + 3.05n
   let t_a1 = -1
   let t_b1 = -1
   let t_a2 = -1

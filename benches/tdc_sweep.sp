@@ -12,7 +12,9 @@
 set num_threads=1
 set numdgt=10
 save v(vdd) i(vdd) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(valid)
-tran 1p 337n 0 20p
+* The operating point of the whole converter does not converge at slow_cold (its latches
+* have no preferred state), so the run starts from zero with rst_n low, as at power-up.
+tran 1p 337n 0 20p uic
 let vh = v(vdd)[0] / 2
 let vdd_volts = v(vdd)[0]
 let code_now = (v(code0) gt vh) + 2 * (v(code1) gt vh) + 4 * (v(code2) gt vh) + 8 * (v(code3) gt vh)

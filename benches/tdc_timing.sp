@@ -19,7 +19,9 @@ set numdgt=10
 save v(vdd) v(ref) v(fb) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(over) v(under) v(valid)
 + v(xdut.rst) v(xdut.sample) v(xdut.a) v(xdut.b) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2)
 + v(xdut.over1) v(xdut.under1) v(xdut.over2) v(xdut.under2)
-tran 1p 109n 0 20p
+* The operating point of the whole converter does not converge at slow_cold (its latches
+* have no preferred state), so the run starts from zero with rst_n low, as at power-up.
+tran 1p 109n 0 20p uic
 let vh = v(vdd)[0] / 2
 let points = length(time)
 let code_now = (v(code0) gt vh) + 2 * (v(code1) gt vh) + 4 * (v(code2) gt vh) + 8 * (v(code3) gt vh)

@@ -1,5 +1,5 @@
 * Bench sources for ta_transfer, written by benches/gen_stimulus.tcl (do not edit):
-*   tclsh benches/gen_stimulus.tcl ta_transfer -rst 3.2:300 -trail 0 -15:1:15
+*   tclsh benches/gen_stimulus.tcl ta_transfer -rst 3.05:250 -trail 0 -15:1:15
 * 32 cycles, stop at 129000.0000p
 vref ref_src 0 pwl(
 + 0 0
@@ -267,134 +267,134 @@ vrst rst_src 0 pwl(
 + 0 {vdd}
 + 468.7500p {vdd}
 + 531.2500p 0
-+ 4168.7500p 0
-+ 4231.2500p {vdd}
-+ 4468.7500p {vdd}
-+ 4531.2500p 0
-+ 8168.7500p 0
-+ 8231.2500p {vdd}
-+ 8468.7500p {vdd}
-+ 8531.2500p 0
-+ 12168.7500p 0
-+ 12231.2500p {vdd}
-+ 12468.7500p {vdd}
-+ 12531.2500p 0
-+ 16168.7500p 0
-+ 16231.2500p {vdd}
-+ 16468.7500p {vdd}
-+ 16531.2500p 0
-+ 20168.7500p 0
-+ 20231.2500p {vdd}
-+ 20468.7500p {vdd}
-+ 20531.2500p 0
-+ 24168.7500p 0
-+ 24231.2500p {vdd}
-+ 24468.7500p {vdd}
-+ 24531.2500p 0
-+ 28168.7500p 0
-+ 28231.2500p {vdd}
-+ 28468.7500p {vdd}
-+ 28531.2500p 0
-+ 32168.7500p 0
-+ 32231.2500p {vdd}
-+ 32468.7500p {vdd}
-+ 32531.2500p 0
-+ 36168.7500p 0
-+ 36231.2500p {vdd}
-+ 36468.7500p {vdd}
-+ 36531.2500p 0
-+ 40168.7500p 0
-+ 40231.2500p {vdd}
-+ 40468.7500p {vdd}
-+ 40531.2500p 0
-+ 44168.7500p 0
-+ 44231.2500p {vdd}
-+ 44468.7500p {vdd}
-+ 44531.2500p 0
-+ 48168.7500p 0
-+ 48231.2500p {vdd}
-+ 48468.7500p {vdd}
-+ 48531.2500p 0
-+ 52168.7500p 0
-+ 52231.2500p {vdd}
-+ 52468.7500p {vdd}
-+ 52531.2500p 0
-+ 56168.7500p 0
-+ 56231.2500p {vdd}
-+ 56468.7500p {vdd}
-+ 56531.2500p 0
-+ 60168.7500p 0
-+ 60231.2500p {vdd}
-+ 60468.7500p {vdd}
-+ 60531.2500p 0
-+ 64168.7500p 0
-+ 64231.2500p {vdd}
-+ 64468.7500p {vdd}
-+ 64531.2500p 0
-+ 68168.7500p 0
-+ 68231.2500p {vdd}
-+ 68468.7500p {vdd}
-+ 68531.2500p 0
-+ 72168.7500p 0
-+ 72231.2500p {vdd}
-+ 72468.7500p {vdd}
-+ 72531.2500p 0
-+ 76168.7500p 0
-+ 76231.2500p {vdd}
-+ 76468.7500p {vdd}
-+ 76531.2500p 0
-+ 80168.7500p 0
-+ 80231.2500p {vdd}
-+ 80468.7500p {vdd}
-+ 80531.2500p 0
-+ 84168.7500p 0
-+ 84231.2500p {vdd}
-+ 84468.7500p {vdd}
-+ 84531.2500p 0
-+ 88168.7500p 0
-+ 88231.2500p {vdd}
-+ 88468.7500p {vdd}
-+ 88531.2500p 0
-+ 92168.7500p 0
-+ 92231.2500p {vdd}
-+ 92468.7500p {vdd}
-+ 92531.2500p 0
-+ 96168.7500p 0
-+ 96231.2500p {vdd}
-+ 96468.7500p {vdd}
-+ 96531.2500p 0
-+ 100168.7500p 0
-+ 100231.2500p {vdd}
-+ 100468.7500p {vdd}
-+ 100531.2500p 0
-+ 104168.7500p 0
-+ 104231.2500p {vdd}
-+ 104468.7500p {vdd}
-+ 104531.2500p 0
-+ 108168.7500p 0
-+ 108231.2500p {vdd}
-+ 108468.7500p {vdd}
-+ 108531.2500p 0
-+ 112168.7500p 0
-+ 112231.2500p {vdd}
-+ 112468.7500p {vdd}
-+ 112531.2500p 0
-+ 116168.7500p 0
-+ 116231.2500p {vdd}
-+ 116468.7500p {vdd}
-+ 116531.2500p 0
-+ 120168.7500p 0
-+ 120231.2500p {vdd}
-+ 120468.7500p {vdd}
-+ 120531.2500p 0
-+ 124168.7500p 0
-+ 124231.2500p {vdd}
-+ 124468.7500p {vdd}
-+ 124531.2500p 0
-+ 128168.7500p 0
-+ 128231.2500p {vdd}
-+ 128468.7500p {vdd}
-+ 128531.2500p 0
++ 4018.7500p 0
++ 4081.2500p {vdd}
++ 4268.7500p {vdd}
++ 4331.2500p 0
++ 8018.7500p 0
++ 8081.2500p {vdd}
++ 8268.7500p {vdd}
++ 8331.2500p 0
++ 12018.7500p 0
++ 12081.2500p {vdd}
++ 12268.7500p {vdd}
++ 12331.2500p 0
++ 16018.7500p 0
++ 16081.2500p {vdd}
++ 16268.7500p {vdd}
++ 16331.2500p 0
++ 20018.7500p 0
++ 20081.2500p {vdd}
++ 20268.7500p {vdd}
++ 20331.2500p 0
++ 24018.7500p 0
++ 24081.2500p {vdd}
++ 24268.7500p {vdd}
++ 24331.2500p 0
++ 28018.7500p 0
++ 28081.2500p {vdd}
++ 28268.7500p {vdd}
++ 28331.2500p 0
++ 32018.7500p 0
++ 32081.2500p {vdd}
++ 32268.7500p {vdd}
++ 32331.2500p 0
++ 36018.7500p 0
++ 36081.2500p {vdd}
++ 36268.7500p {vdd}
++ 36331.2500p 0
++ 40018.7500p 0
++ 40081.2500p {vdd}
++ 40268.7500p {vdd}
++ 40331.2500p 0
++ 44018.7500p 0
++ 44081.2500p {vdd}
++ 44268.7500p {vdd}
++ 44331.2500p 0
++ 48018.7500p 0
++ 48081.2500p {vdd}
++ 48268.7500p {vdd}
++ 48331.2500p 0
++ 52018.7500p 0
++ 52081.2500p {vdd}
++ 52268.7500p {vdd}
++ 52331.2500p 0
++ 56018.7500p 0
++ 56081.2500p {vdd}
++ 56268.7500p {vdd}
++ 56331.2500p 0
++ 60018.7500p 0
++ 60081.2500p {vdd}
++ 60268.7500p {vdd}
++ 60331.2500p 0
++ 64018.7500p 0
++ 64081.2500p {vdd}
++ 64268.7500p {vdd}
++ 64331.2500p 0
++ 68018.7500p 0
++ 68081.2500p {vdd}
++ 68268.7500p {vdd}
++ 68331.2500p 0
++ 72018.7500p 0
++ 72081.2500p {vdd}
++ 72268.7500p {vdd}
++ 72331.2500p 0
++ 76018.7500p 0
++ 76081.2500p {vdd}
++ 76268.7500p {vdd}
++ 76331.2500p 0
++ 80018.7500p 0
++ 80081.2500p {vdd}
++ 80268.7500p {vdd}
++ 80331.2500p 0
++ 84018.7500p 0
++ 84081.2500p {vdd}
++ 84268.7500p {vdd}
++ 84331.2500p 0
++ 88018.7500p 0
++ 88081.2500p {vdd}
++ 88268.7500p {vdd}
++ 88331.2500p 0
++ 92018.7500p 0
++ 92081.2500p {vdd}
++ 92268.7500p {vdd}
++ 92331.2500p 0
++ 96018.7500p 0
++ 96081.2500p {vdd}
++ 96268.7500p {vdd}
++ 96331.2500p 0
++ 100018.7500p 0
++ 100081.2500p {vdd}
++ 100268.7500p {vdd}
++ 100331.2500p 0
++ 104018.7500p 0
++ 104081.2500p {vdd}
++ 104268.7500p {vdd}
++ 104331.2500p 0
++ 108018.7500p 0
++ 108081.2500p {vdd}
++ 108268.7500p {vdd}
++ 108331.2500p 0
++ 112018.7500p 0
++ 112081.2500p {vdd}
++ 112268.7500p {vdd}
++ 112331.2500p 0
++ 116018.7500p 0
++ 116081.2500p {vdd}
++ 116268.7500p {vdd}
++ 116331.2500p 0
++ 120018.7500p 0
++ 120081.2500p {vdd}
++ 120268.7500p {vdd}
++ 120331.2500p 0
++ 124018.7500p 0
++ 124081.2500p {vdd}
++ 124268.7500p {vdd}
++ 124331.2500p 0
++ 128018.7500p 0
++ 128081.2500p {vdd}
++ 128268.7500p {vdd}
++ 128331.2500p 0
 + )
 vbrk brk 0 pwl(
 + 0 0

@@ -18,22 +18,29 @@ for an input LSB near 1.2 ps. A SystemVerilog encoder, cosimulated in ngspice, m
 
 ## Status and results
 
-The converter is a first cut of every block on transistors. It does not convert yet, so no
-row of the specification is met. The figures below come from block runs of the schematics at
-the typical corner (tt, 1.2 V, 25 C), made with `signoff sim` on development benches.
+The converter converts at the typical corner on transistors. It is still too slow for the
+slow corners, where conversions are lost, and its gain flattens too little at fast_cold. The
+figures below are from the schematics (no layout exists yet), made with `signoff sim` on the
+benches in `benches/`, except where a development run is named.
 
-| Figure | Target | First cut | Source |
-|---|---|---|---|
-| Stage-1 offset Tv1 | about 40 ps | 44 ps | schematic, front-end block run |
-| Stage-2 offset Tv2 | about 160 ps | 162 ps | schematic, front-end block run |
-| Two-stage gain | 20 to 60 | about 2.4 (Tin = +-5 ps) | schematic, front-end block run |
-| Delay-line tap Ttap | about 38 ps | 93 ps | schematic, delay-line threshold run |
-| rst pulse width | about 150 ps | 641 ps | schematic, reset run with 59 gate loads and 40 fF |
-| TSPC clock to q | about 50 ps | 69 ps rising, 139 ps falling | schematic, flip-flop run made before the output nmos was widened from 0.4 to 0.6 um, not rerun |
+| Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Run |
+|---|---|---|---|---|---|---|
+| Two-stage gain, +-10 ps | 20 to 60 | 32.8 to 35.2 | 29.2 to 29.7 | 42.2 to 45.7 | 37.3 to 47.6 | `ta_transfer` |
+| Gain against its 2 ps value | at most 20 % | 6.7 % | 1.6 % | 7.4 % | 26.6 % | `ta_transfer` |
+| Input LSB | 0.8 to 2.0 ps | 1.107 ps | not converting | not converting | about 0.6 ps (Ttap / G) | `tdc_sweep`; fast_cold estimated from a delay-line development run |
+| Code decreases, missing codes | 0, 0 | 0, 0 | | | | `tdc_sweep` |
+| Codes spanned | at least 10 | 16 | | | | `tdc_sweep` |
+| Power at 250 MS/s | at most 1.2 mW | 1.58 mW | | | | `tdc_sweep` |
+| Conversion / reset time | at most 3.5 ns at slow | 2.25 / 2.73 ns | none completes | 2.65 to 3.00 / 3.40 to 3.76 ns, every second conversion lost | | `tdc_timing` |
+| Offset sigma, 30 samples | at most 3 ps | 3.09 ps | | | | `ta_offset` |
+| Jitter (estimate from .noise) | stretch | 179 fs | | | | `ta_noise` |
 
-Every row of the specification that is not met, and every part not built, is listed in
-`signoff/pending` with its reason. The stretch rows (gain within 20 % at +-15 ps, and the
-jitter estimate from .noise) are not measured yet either.
+The blocks at typical: ref to a 77 ps, stage 1 0.57 ns, stage 2 1.0 ns, a2/b2 to sample
+0.38 ns and sample to the end of rst 0.48 ns, with Tv1 45 ps, Tv2 170 ps, tau1 161 ps,
+tau2 539 ps and taps of 38.6 ps (development runs, schematic). `doc/design_notes.rst` has the
+timeline against its budget, the corner factors, the CPU time of each bench and every design
+failure met. Every row of the specification that is not met, and every part not built, is
+listed in `signoff/pending` with its reason.
 
 ## Using it
 
@@ -44,9 +51,8 @@ Two commands on a fresh machine, from the repository root:
 | Run the whole converter at typical, with its results | `make typ` |
 | Pass the tests | `make test` |
 
-`make typ` runs the `tdc_sweep` bench (81 conversions from -10 to +10 ps) through the sign-off
-command. While the first cut does not convert, its bench is not yet in the configuration and
-`make typ` stops with that message.
+`make typ` runs the `tdc_sweep` bench (81 conversions from -10 to +10 ps, about 22 minutes of
+one core) through the sign-off command and prints its figures against the specification.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice
 with the IHP kit, Verilator, Yosys and tclsh with tcllib. CI (`.ci/run`) builds the encoder
@@ -60,7 +66,7 @@ on the pending list.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top `zaptimeamp` |
 | rtl/ | the encoder and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, their shared converter bench, and the generator of their PWL sources |
+| benches/ | ngspice decks, their shared converter and amplifier benches, and the generator of their PWL sources |
 | scripts/ | Tcl measurements that the benches run after ngspice |
 | tests/ | tcltest tests, run by `tests/all.tcl` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -4,14 +4,14 @@
 .include benches/converter.spice
 .include benches/stimulus/tdc_sweep.spice
 
-* Codes and valid are read from the saved vectors rather than by measures, so that the
-* log carries only the figures as "name = value" lines. A code that cannot be read shows
-* as a wrong code (nonmonotonic_steps, missing_codes) and a wrong valid level counts in
-* valid_errors, both held at 0.
+* Codes and valid are read from the saved vectors rather than by measures. A code that
+* cannot be read shows as a wrong code (nonmonotonic_steps, missing_codes), a wrong valid
+* level counts in valid_errors, and a conversion without exactly one sample pulse counts in
+* lost_conversions, each held at 0.
 .control
 set num_threads=1
 set numdgt=10
-save v(vdd) i(vdd) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(valid)
+save v(vdd) i(vdd) v(rst_n) v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.sample)
 * The operating point of the whole converter does not converge at slow_cold (its latches
 * have no preferred state), so the run starts from zero with rst_n low, as at power-up.
 tran 1p 337n 0 20p uic
@@ -34,6 +34,21 @@ while k le conversions
   let t_read = 1n + (k + 2) * 4n + 2n
   let code = code_now[floor(mean(time lt t_read) * points + 0.5)]
   echo "tdc_point $&tin $&code"
+  let k = k + 1
+end
+
+* sample pulses in each conversion's own cycle; a count other than 1 is a lost conversion
+let k = 1
+while k le conversions
+  let tin = (k - 1) * 0.25 - 10
+  let t_from = 1n + k * 4n - 0.1n
+  let t_to = t_from + 4n
+  let sample_first = -1
+  let sample_second = -1
+  meas tran sample_first when v(xdut.sample)=$&vh rise=1 from=$&t_from to=$&t_to
+  meas tran sample_second when v(xdut.sample)=$&vh rise=2 from=$&t_from to=$&t_to
+  let pulses = (sample_first gt 0) + (sample_second gt 0)
+  echo "sample_count $&tin $&pulses"
   let k = k + 1
 end
 

@@ -52,6 +52,27 @@ logpoints::figure missing_codes $missing
 logpoints::figure codes_spanned [llength $codes]
 logpoints::figure valid_errors [logpoints::valid_errors $path]
 
+# One sample pulse a conversion. A conversion that is lost leaves the previous code in the
+# flip-flops, which a sweep of small steps cannot tell from a converted one.
+set counts [logpoints::sort_unique [logpoints::read_points $path sample_count 2] "sample_count Tin"]
+if {[llength $counts] != [llength $points]} {
+    logpoints::fail "$path: [llength $counts] sample_count lines for [llength $points] tdc_point lines"
+}
+set lost 0
+foreach count $counts point $points {
+    lassign $count tin pulses
+    if {abs($tin - [lindex $point 0]) > 1e-9} {
+        logpoints::fail "$path: sample_count at Tin = $tin ps has no tdc_point"
+    }
+    if {$pulses != round($pulses) || $pulses < 0} {
+        logpoints::fail "$path: $pulses sample pulses at Tin = $tin ps"
+    }
+    if {$pulses != 1} {
+        incr lost
+    }
+}
+logpoints::figure lost_conversions $lost
+
 # mean code width between the outer transitions
 if {[llength $transitions] < 2} {
     logpoints::fail "$path: [llength $transitions] code transitions, at least 2 needed for the LSB"

@@ -10,9 +10,17 @@ set cases [file join $root tests cases]
 set valid_good {"clock 1e-09 4e-09" "reset_release 2e-09" "valid_point 3e-09 0"
     "valid_point 7e-09 0" "valid_point 1.1e-08 0" "valid_point 1.5e-08 1" "valid_point 1.9e-08 1"}
 
+# One sample pulse for every tdc_point unless the case gives its own sample_count lines
 proc write_case {name lines {valid {}}} {
     if {$valid eq {}} {
         set valid $::valid_good
+    }
+    if {[lsearch -glob $lines "sample_count *"] < 0} {
+        foreach line $lines {
+            if {[lindex $line 0] eq "tdc_point" && [llength $line] == 3} {
+                lappend lines "sample_count [lindex $line 1] 1"
+            }
+        }
     }
     lappend lines {*}$valid
     set path [file join $::cases $name]
@@ -131,5 +139,36 @@ test sweep-default-log {the log defaults to SIGNOFF_DIR/run.log} -body {
     unset env(SIGNOFF_DIR)
     list $status [format %.3f [figure $output lsb_ps]]
 } -result {0 1.200}
+
+test sweep-lost-none {one sample a conversion reads no loss} -body {
+    lassign [run_sweep [write_case sweep_staircase.log [staircase 12]]] status output
+    list $status [figure $output lost_conversions]
+} -result {0 0}
+
+test sweep-lost-counted {missing and doubled sample pulses are both counted} -body {
+    set lines {"tdc_point 0 7" "tdc_point 1 8" "tdc_point 2 9" "tdc_point 3 10"
+        "sample_count 0 1" "sample_count 1 0" "sample_count 2 2" "sample_count 3 1"}
+    lassign [run_sweep [write_case sweep_lost.log $lines]] status output
+    list $status [figure $output lost_conversions] [figure $output nonmonotonic_steps]
+} -result {0 2 0}
+
+test sweep-lost-absent {no sample_count lines fails} -body {
+    set lines {"tdc_point 0 7" "tdc_point 1 8" "tdc_point 2 9" "sample_count 9 1"}
+    set path [write_case sweep_lost_absent.log $lines]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts $channel [regsub -all -line {^sample_count .*$} $text ""]
+    close $channel
+    lassign [run_sweep $path] status output
+    list $status [string match "*0 sample_count lines*" $output]
+} -result {1 1}
+
+test sweep-lost-garbled {a fractional pulse count fails} -body {
+    set lines {"tdc_point 0 7" "tdc_point 1 8" "tdc_point 2 9"
+        "sample_count 0 1" "sample_count 1 0.5" "sample_count 2 1"}
+    lindex [run_sweep [write_case sweep_lost_garbled.log $lines]] 0
+} -result 1
 
 cleanupTests

@@ -52,7 +52,9 @@ Risk check at the corners
 -------------------------
 
 ``ta_transfer`` was run with ``signoff sim`` at slow_hot, slow_cold and fast_cold, and
-``tdc_timing`` at slow_cold and slow_hot. The offsets and time constants come from the
+``tdc_timing`` at slow_cold and slow_hot; the gain, LSB and fast_cold timing figures below
+are from the CI run of ``signoff run`` (28 minutes of wall time, 116 minutes of CPU, on
+8 cores). The offsets and time constants come from the
 front end's development bench (input pair and both stages, rst placed late enough for the
 corner): Tv is the time between the two inputs of a latch at Tin = 0, and tau is fitted to the
 stage law with that Tv. Ttap is from the delay line's development bench.
@@ -81,25 +83,25 @@ stage law with that Tv. Ttap is from the delay line's development bench.
      - 195 / 643
      - 107 / 340
    * - gain at 2 / 10 ps (``ta_transfer``)
-     - 33.1 / 35.2
+     - 33.1 / 35.4
      - 29.2 / 29.7
      - 42.2 / 45.7
      - 37.3 / 47.6
    * - gain_error_pct (``ta_transfer``)
-     - 6.7
+     - 6.6
      - 1.6
      - 7.4
      - 26.6
-   * - LSB (ps)
-     - 1.107 (``tdc_sweep``)
-     - about 2.1 (Ttap / G)
-     - about 1.3 (Ttap / G)
-     - about 0.6 (Ttap / G)
+   * - LSB (ps, ``tdc_sweep``)
+     - 1.107
+     - 2.03, 40 of 81 conversions lost
+     - 1.25, 40 of 81 conversions lost
+     - 0.643
    * - conversion / reset time (ns)
      - 2.25 / 2.73
-     - no conversion completes
-     - 2.65 to 3.00 / 3.40 to 3.76
-     - not run
+     - bench fails, conversions lost
+     - 2.65 to 3.00 / 3.40 to 3.76 where a case converts
+     - 1.51 / 2.39
    * - gate factor (Ttap) / tau1 / tau2 factor
      - 1 / 1 / 1
      - 1.58 / 1.59 / 1.74
@@ -108,13 +110,13 @@ stage law with that Tv. Ttap is from the delay line's development bench.
 
 Four things follow. At slow_cold tau grows less than the gates, so the gain rises to about 44.
 At slow_hot the long-channel slow vernier devices lose more than the gates (Tv1 and Tv2 grow by
-1.75), so the stages alone take 2.9 ns and no conversion of the whole converter finishes inside
-its cycle. At fast_cold Tv shrinks to 0.62 of typical while Tin does not, so x2 reaches 0.67
-and the gain at 10 ps is 27 % above its value at 2 ps. The LSB follows Ttap at both ends and
-leaves the 0.8 to 2.0 ps window at fast_cold and slow_hot. At slow_cold every second conversion
-is lost, because rst ends 3.4 to 3.8 ns after the input edges and the input pair re-arms too
-late for the next ref edge (its arm latch is released through two small rst buffers that lag
-rst by about 0.3 ns there). These are the corner items of ``signoff/pending``.
+1.75), so the stages alone take 2.9 ns. At fast_cold Tv shrinks to 0.62 of typical while Tin
+does not, so x2 reaches 0.67 and the gain at 10 ps is 27 % above its value at 2 ps. The LSB
+follows Ttap at both ends and leaves the 0.8 to 2.0 ps window at fast_cold and slow_hot. At
+both slow corners every second conversion is lost, because rst ends 3.4 to 3.8 ns after the
+input edges and the input pair re-arms too late for the next ref edge (its arm latch is
+released through two small rst buffers that lag rst by about 0.3 ns there). These are the
+corner items of ``signoff/pending``.
 
 CPU time
 --------
@@ -135,16 +137,16 @@ input edge.
      - 3.8 s
    * - ``tdc_sweep``
      - slow_cold
-     - see the step-halving section
-     -
+     - 875 s
+     - 2.6 s (every second conversion lost)
    * - ``tdc_timing`` (109 ns)
      - typ
-     - about 330 s
-     - 3.0 s
+     - about 345 s
+     - 3.2 s
    * - ``ta_transfer`` (129 ns)
      - typ
-     - about 100 s
-     - 0.8 s
+     - about 125 s
+     - 1.0 s
    * - ``ta_offset`` (one sample, 3 to 5 conversions)
      - typ
      - about 16 s
@@ -160,8 +162,18 @@ line (528 MOS on two complementary chains a line and 34 flip-flop loads) is the 
 Step halving
 ------------
 
-``tdc_sweep`` at typical was run a second time with the maximum step halved to 10 ps and the
-breakpoints halved to 1 ps (plain ngspice on the deck that ``signoff sim`` wrote).
+Two runs at typical were repeated with the maximum step halved to 10 ps and the breakpoint
+spacing halved to 1 ps (plain ngspice on the decks that ``signoff sim`` wrote; 1559 s of CPU
+for the halved sweep against 1293 s).
+
+* ``ta_transfer`` (rst 3.2 ns after ref): Tout2 moved by at most 1.03 ps within +-10 ps, which
+  is 0.030 ps at the input with a gain of 34, and by at most 2.5 ps (0.07 ps at the input) at
+  +-11 to +-15 ps. Tout2 is printed to 0.01 ps.
+* ``tdc_sweep``: 80 of the 81 codes were the same. At -6.25 ps the code read 2 instead of 3,
+  so the 2 to 3 transition lies within the step error of that sweep point. A sweep in 0.25 ps
+  steps cannot resolve a transition's move to 0.05 ps, so the amplifier figure above is the
+  one that bounds it; the delay line's share (its thresholds at the amplifier output, divided
+  by the gain) was not run on its own.
 
 Design failures
 ---------------
@@ -209,6 +221,13 @@ The latency of this latch is set by the slew of its large node, so at a fixed Tv
 cannot be made much faster without a new latch (a pull-down current large against the
 regeneration gm). The completion gate of attempt 1 is the most promising start, once its
 node is reset directly by rst.
+
+**Input pair armed after its edge (open).** At slow_cold, with rst ending about 0.4 ns before
+the next ref edge, the arm latch of one half was set while its input was already rising, and
+the set gate then fired on the arm instead of on the input edge (a rose 285 ps after ref, in
+the amplifier bench with rst 3.2 ns after ref). The arm request must be taken only while the
+input is low, and the arm latch released directly by rst rather than through two small rst
+buffers that lag it by 0.3 ns at slow_cold.
 
 **Input pair over budget (open).** ref to a is 77 ps against 60 ps. The rst device in the
 set gate's stack costs about 15 ps.
@@ -265,9 +284,20 @@ clear the input pair there. The amplifier bench now fires rst 3.05 ns after ref 
 A stage that has not decided by then fails the run within +-10 ps and is counted in
 ``wide_undecided_points`` beyond 10 ps.
 
+**Lost conversions read as good codes.** At slow_cold every second conversion is lost, yet
+the sweep read 16 monotonic codes with none missing and an LSB of 1.25 ps, because a lost
+conversion leaves the previous conversion's bits in the flip-flops and the steps are small.
+The sweep now counts the sample pulses in each conversion's own cycle, and the row
+``conversions_kept`` holds the count of conversions without exactly one at zero.
+
 **Operating point of the whole converter at slow_cold.** Its many latches have no preferred
 state, and every continuation method failed. The converter benches start from zero with
 ``uic`` and rst_n low, as at power-up.
+
+**ta_noise at the slow corners (open).** The bench finds no falling edge of the input pair's
+set gate between 0.9 and 2.5 ns at slow_hot and slow_cold, so its slew and the jitter estimate
+are not measured there. This is the input pair's late arming (above); the stretch row gates
+nothing, and the figure is 179 fs at typical and 141 fs at fast_cold.
 
 **The cosimulation library path.** The sign-off command expands ``$ROOT`` in the deck and not
 in the files that it includes, so each converter deck sets ``encoder_lib`` itself. When the

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
-cases through it by hand. A second reading of the plan added three cases (S1 to S3).
+cases through it by hand. A second reading of the plan added three cases (S1 to S3), and a
+review of the first landing, read netlist by netlist and run at typical, added L1 to L8.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -105,24 +106,31 @@ not built, and the part is listed in ``signoff/pending``.
        +1.6 LSB), yet the sweep rows and a model of equal tap delays still pass. Taps of
        alternate polarity hide alternate wide and narrow codes the same way.
      - serious
-     - The launch offset includes the setup time, and the thresholds are measured through
-       the flip-flops for both data polarities.
-     - Threshold run of the delay line recorded in the design notes; the model's
-       thresholds are not built yet.
+     - Each tap is one inverting stage on two complementary chains, and every flip-flop
+       takes the rising node, so every flip-flop sees one data polarity. The launch offset
+       includes the setup time: thresholds 8 and 9 sit at -19.5 and +18 ps at the amplifier
+       output, measured through the flip-flops.
+     - Threshold run of the delay line (development bench, both sweep directions) in the
+       design notes. The flip-flops' history of 12 to 15 ps is open there. The model's
+       measured thresholds are not built yet.
    * - S2
      - rst ends while the slow stage-2 vernier buffers still hold latch inputs high, so a
        latch is released with one input high and fires false a2 and b2 edges.
      - serious
-     - rst also clears every vernier buffer output.
-     - ``reset_time`` measures to the last edge of any stage node (``tdc_timing``).
+     - rst forces every vernier buffer output and every completion output low directly, and
+       each latch node has its own reset pmos and an nmos footer cut by rst.
+     - ``tdc_timing`` (every stage node idle at the next ref edge, at typical) and the saved
+       run of back-to-back conversions in the design notes.
    * - S3
      - The encoder saw raw rst_n and counted clk edges, so valid rose on a code never
        converted when rst_n was released in the low half of clk.
      - serious
-     - reset_gen brings out the synchronised rstn_sync, the encoder is reset by it and
-       counts three edges from there.
-     - Rows ``valid_after_reset`` (release in the low half, ``tdc_timing``) and
-       ``valid_after_reset_early`` (high half, ``tdc_sweep``).
+     - reset_gen brings out rstn_sync from the second stage of its synchroniser, one clk
+       period after the analog reset is released, and the encoder raises valid with its
+       second rising clk edge after that, which carries the first conversion's code.
+     - Rows ``valid_after_reset`` (``tdc_timing``: releases in both halves of clk and two
+       short pulses) and ``valid_after_reset_early`` (``tdc_sweep``), met at typical; the
+       encoder's cosimulation test.
    * - L1
      - After each conversion a second sample and rst fired: the reset rippled through the
        stages in about 0.7 ns while rst lasted 0.64 ns, so a2 and b2 were still high when rst
@@ -138,7 +146,9 @@ not built, and the part is listed in ``signoff/pending``.
      - serious
      - Every meas is bounded to its own cycle, and a missing edge fails the run or counts in
        an error figure held at zero.
-     - The bench decks themselves, and the measurement scripts' tests with a missing point.
+     - The bench decks, the measurement scripts' tests with a missing point, and the sweep's
+       ``lost_conversions`` (row ``conversions_kept``), because a lost conversion leaves the
+       previous code and still reads as monotonic.
    * - L3
      - 3.16 ns from the input edges to the end of rst at typical, with the stages at a 13th
        of their gain, against 1.84 ns budgeted and 3.5 ns allowed at slow.
@@ -183,4 +193,5 @@ not built, and the part is listed in ``signoff/pending``.
      - serious
      - Each case is measured up to the next ref edge, rst's falling edge is measured
        explicitly, every listed node must be idle there, and a failed meas fails the run.
-     - ``tdc_timing`` (``idle_errors`` held at zero).
+     - ``tdc_timing``: a case whose rst does not fall, or whose nodes are not idle, before the
+       next ref edge fails the run, as it does at slow_cold and slow_hot now.

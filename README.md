@@ -25,15 +25,20 @@ benches in `benches/`, except where a development run is named.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| Two-stage gain, +-10 ps | 20 to 60 | 32.8 to 35.2 | 29.2 to 29.7 | 42.2 to 45.7 | 37.3 to 47.6 | `ta_transfer` |
-| Gain against its 2 ps value | at most 20 % | 6.7 % | 1.6 % | 7.4 % | 26.6 % | `ta_transfer` |
-| Input LSB | 0.8 to 2.0 ps | 1.107 ps | not converting | not converting | about 0.6 ps (Ttap / G) | `tdc_sweep`; fast_cold estimated from a delay-line development run |
-| Code decreases, missing codes | 0, 0 | 0, 0 | | | | `tdc_sweep` |
-| Codes spanned | at least 10 | 16 | | | | `tdc_sweep` |
+| Two-stage gain, +-10 ps | 20 to 60 | 33.1 to 35.4 | 29.2 to 29.7 | 42.2 to 45.7 | 37.3 to 47.6 | `ta_transfer` |
+| Gain against its 2 ps value | at most 20 % | 6.6 % | 1.6 % | 7.4 % | 26.6 % | `ta_transfer` |
+| Input LSB | 0.8 to 2.0 ps | 1.107 ps | 2.03 ps | 1.25 ps | 0.643 ps | `tdc_sweep` |
+| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 11 | 0, 0, 16 | 0, 0, 16 | `tdc_sweep` |
+| Conversions lost of 81 (own row) | 0 | 0 | 40 | 40 | 0 | `tdc_sweep` |
 | Power at 250 MS/s | at most 1.2 mW | 1.58 mW | | | | `tdc_sweep` |
-| Conversion / reset time | at most 3.5 ns at slow | 2.25 / 2.73 ns | none completes | 2.65 to 3.00 / 3.40 to 3.76 ns, every second conversion lost | | `tdc_timing` |
+| Conversion / reset time | at most 3.5 ns at slow | 2.25 / 2.73 ns | bench fails, conversions lost | bench fails, conversions lost | 1.51 / 2.39 ns | `tdc_timing` |
 | Offset sigma, 30 samples | at most 3 ps | 3.09 ps | | | | `ta_offset` |
-| Jitter (estimate from .noise) | stretch | 179 fs | | | | `ta_noise` |
+| Jitter (estimate from .noise) | stretch | 179 fs | bench fails | bench fails | 141 fs | `ta_noise` |
+
+At the slow corners every second conversion is lost, because conversion and reset take longer
+than the 4 ns cycle, so the sweep's codes there come from half of its points (a lost
+conversion leaves the previous code). The figures are from the CI run of `signoff run`
+(schematic, 28 minutes on 8 cores).
 
 The blocks at typical: ref to a 77 ps, stage 1 0.57 ns, stage 2 1.0 ns, a2/b2 to sample
 0.38 ns and sample to the end of rst 0.48 ns, with Tv1 45 ps, Tv2 170 ps, tau1 161 ps,

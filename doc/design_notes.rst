@@ -53,7 +53,7 @@ Risk check at the corners
 
 ``ta_transfer`` was run with ``signoff sim`` at slow_hot, slow_cold and fast_cold, and
 ``tdc_timing`` at slow_cold and slow_hot; the gain, LSB and fast_cold timing figures below
-are from the CI run of ``signoff run`` (28 minutes of wall time, 116 minutes of CPU, on
+are from the CI runs of ``signoff run`` (the last took 25 minutes of wall time and 104 minutes of CPU on
 8 cores). The offsets and time constants come from the
 front end's development bench (input pair and both stages, rst placed late enough for the
 corner): Tv is the time between the two inputs of a latch at Tin = 0, and tau is fitted to the
@@ -156,7 +156,10 @@ input edge.
      - 15 s
      -
 
-The whole converter costs 3.8 s of CPU a simulated ns against a target of 2 s. The delay
+CI (``.ci/run`` in a clean clone, with ``signoff run`` at every corner and the 30 offset
+samples) took 25 minutes of wall time and 104 minutes of CPU on 8 cores; the four sweeps, of
+up to 22 minutes each, set its length. The whole converter costs 3.8 s of CPU a simulated ns
+against a target of 2 s. The delay
 line (528 MOS on two complementary chains a line and 34 flip-flop loads) is the largest part.
 
 Step halving

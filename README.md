@@ -38,7 +38,7 @@ benches in `benches/`, except where a development run is named.
 At the slow corners every second conversion is lost, because conversion and reset take longer
 than the 4 ns cycle, so the sweep's codes there come from half of its points (a lost
 conversion leaves the previous code). The figures are from the CI run of `signoff run`
-(schematic, 28 minutes on 8 cores).
+(schematic). The last CI run took 25 minutes of wall time and 104 minutes of CPU on 8 cores.
 
 The blocks at typical: ref to a 77 ps, stage 1 0.57 ns, stage 2 1.0 ns, a2/b2 to sample
 0.38 ns and sample to the end of rst 0.48 ns, with Tv1 45 ps, Tv2 170 ps, tau1 161 ps,

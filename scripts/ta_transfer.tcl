@@ -160,19 +160,17 @@ proc fit_stage {path tag} {
 # flatness, which then covers only the points that decided.
 proc undecided_points {path} {
     set undecided {}
-    set number 0
-    foreach line [logpoints::read_lines $path] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "ta_point" || [lindex $words 2] ne "missing"} {
+    foreach entry [logpoints::read_words $path ta_point] {
+        set fields [lrange $entry 1 end]
+        if {[lindex $fields end] ne "missing"} {
             continue
         }
-        set tin [lindex $words 1]
-        if {[llength $words] != 3 || ![string is double -strict $tin]} {
-            logpoints::fail "$path:$number: garbled line: $line"
+        set tin [lindex $fields 0]
+        if {[llength $fields] != 2 || ![string is double -strict $tin]} {
+            logpoints::fail "$path:[lindex $entry 0]: garbled line: ta_point $fields"
         }
         if {abs($tin) <= 10.0} {
-            logpoints::fail "$path:$number: no stage edge at Tin = $tin ps"
+            logpoints::fail "$path:[lindex $entry 0]: no stage edge at Tin = $tin ps"
         }
         lappend undecided $tin
     }

@@ -10,7 +10,7 @@ COSIM_TOP  = rtl/tdc_encoder_cosim.v
 COSIM_DIR  = build/cosim
 COSIM_LIB  = $(COSIM_DIR)/tdc_encoder_cosim.so
 
-.PHONY: cosim lint test stimulus typ signoff
+.PHONY: cosim lint test stimulus typ signoff crossings layout
 
 cosim: $(COSIM_LIB)
 
@@ -40,9 +40,29 @@ stimulus:
 	$(TCLSH) benches/gen_stimulus.tcl ta_transfer -rst 3.05:250 -trail 0 -15:1:15 > benches/stimulus/ta_transfer.spice
 	$(TCLSH) benches/gen_stimulus.tcl ta_offset -rst 2.5:150 -lead 0 -trail 0 tin > benches/stimulus/ta_offset.spice
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/zaptimeamp.toml
 
+# both amplifier stages drawn in KLayout: build/layout/*.gds and doc/layout_*.png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_stages.py
+
 # the whole converter at typical
-typ: cosim
+typ: cosim layout
 	signoff sim signoff/zaptimeamp.toml tdc_sweep --corner typ
+
+# crossings of the corners, by hand and never in CI: one bench and corner a run, at
+# most CROSSING_JOBS runs at once, then one table against the specification's limits
+CROSSINGS        = benches/crossings/crossings.toml
+CROSSING_BENCHES = ta_transfer tdc_timing tdc_sweep
+CROSSING_CORNERS = slow_cold_high fast_hot_low fast_cold_wcs slow_hot_bcs slow_cold_bcs
+CROSSING_JOBS    = 2
+
+crossings: cosim layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+		'signoff sim $(CROSSINGS) $$0 --corner $$1 -j 1 --out build/crossings/$$0-$$1 \
+		> build/crossings/$$0-$$1.log 2>&1; true'
+	$(TCLSH) benches/crossings/table.tcl $(CROSSINGS) build/crossings | tee build/crossings/table.txt

@@ -14,17 +14,16 @@ cw_b2n b2n vss 1f
 
 * One tap: r rises and f falls when the edge passes. rst pulls every r low against its driver,
 * and each f then follows through its own inverter, so all taps clear in parallel.
-.subckt dl_tap fin rin r f rst rstb vdd vss
-xpr r fin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ tap delay, wide against the fixed loads
-xnr r fin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ tap delay, idle restore
-xpf f rin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ tap delay, idle restore
-xnf f rin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ tap delay, wide against the fixed loads
-xpxr r f vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
-xnxr r f vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
-xpxf f r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
-xnxf f r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
-xnrst r rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ overrides xpr, so r clears without waiting
-xprst f rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ helps f up, and matches the drain on r
+.subckt dl_tap fin rin r f rst vdd vss
+xpr r fin vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 $ tap delay, wide against the fixed loads
+xnr r fin vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 $ tap delay, idle restore
+xpf f rin vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 $ tap delay, idle restore
+xnf f rin vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 $ tap delay, wide against the fixed loads
+xpxr r f vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnxr r f vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xpxf f r vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnxf f r vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 $ weak cross-couple keeps r and f aligned
+xnrst r rst vss vss sg13_lv_nmos w=3.4u l=0.13u ng=1 $ overrides xpr, so r clears without waiting
 xpd fd f vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ dummy of the flip-flop input on r, pmos side
 xnd fd f vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ dummy of the flip-flop input on r, nmos side
 cw_r r vss 1f
@@ -39,9 +38,9 @@ xn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same gate as the flip-flop 
 
 * Launch: a NOR with rst, then a split into a falling and a rising edge for tap 1. The
 * pass gate stands in for the split inverter, so both edges leave together.
-.subckt dl_launch inn fin rin rst rstb vdd vss
+.subckt dl_launch inn fin rin rst vdd vss
 xpl1 lp rst vdd vdd sg13_lv_pmos w=4.7u l=0.13u ng=1 $ cuts the launch in rst, sets the half-tap offset with xpl2
-xpl2 l inn lp vdd sg13_lv_pmos w=4.2u l=0.13u ng=1 $ launch delay, tuned on the measured thresholds
+xpl2 l inn lp vdd sg13_lv_pmos w=3.55u l=0.13u ng=1 $ launch delay, tuned on the measured thresholds
 xnl l inn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
 xnlr l rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ clears the launch node in rst
 xps fin l vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ idle restore
@@ -73,8 +72,8 @@ xng1 g oppn gn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
 xng2 gn last vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
 xpe1 gb g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ idle restore
 xpe2 gb arm vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ drops the clock quickly in rst
-xne1 gb g ge vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ timed falling edge, stacked
-xne2 ge arm vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ series with xne1
+xne1 gb g ge vss sg13_lv_nmos w=2.7u l=0.13u ng=1 $ timed falling edge, stacked
+xne2 ge arm vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1 $ series with xne1
 xp2 ck gb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ drives eight flip-flop clocks and the wire
 xn2 ck gb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ clock low only after the conversion
 cw_g g vss 0.5f
@@ -84,43 +83,40 @@ cw_ck ck vss 4f
 .subckt delay_line a2 b2 over under rst therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 flag_over flag_under sample vdd vss
 
 * local rst buffers, one for each line's tap clears
-xpr0 rsn rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ drives both line buffers
-xnr0 rsn rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives both line buffers
-xprp rslp rsn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 $ nine r clears of line_p, about 40 fF
-xnrp rslp rsn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ nine r clears of line_p, about 40 fF
-xprn rsln rsn vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 $ same as xprp for line_n
-xnrn rsln rsn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as xprp for line_n
-xprb rsbl rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ f-node helpers of both lines
-xnrb rsbl rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ f-node helpers of both lines, fast fall
+xpr0 rsn rst vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 $ drives both line buffers
+xnr0 rsn rst vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 $ drives both line buffers
+xprp rslp rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
+xnrp rslp rsn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
+xprn rsln rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ same as xprp for line_n
+xnrn rsln rsn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ same as xprp for line_n
 cw_rslp rslp vss 3f
 cw_rsln rsln vss 3f
-cw_rsbl rsbl vss 3f
 
 xin a2 b2 a2n b2n vdd vss dl_inputs
 
 * line_p, launched by a2
-xlp a2n fp0 rp0 rslp rsbl vdd vss dl_launch
-xtp1 fp0 rp0 rp1 fp1 rslp rsbl vdd vss dl_tap
-xtp2 fp1 rp1 rp2 fp2 rslp rsbl vdd vss dl_tap
-xtp3 fp2 rp2 rp3 fp3 rslp rsbl vdd vss dl_tap
-xtp4 fp3 rp3 rp4 fp4 rslp rsbl vdd vss dl_tap
-xtp5 fp4 rp4 rp5 fp5 rslp rsbl vdd vss dl_tap
-xtp6 fp5 rp5 rp6 fp6 rslp rsbl vdd vss dl_tap
-xtp7 fp6 rp6 rp7 fp7 rslp rsbl vdd vss dl_tap
-xtp8 fp7 rp7 rp8 fp8 rslp rsbl vdd vss dl_tap
+xlp a2n fp0 rp0 rslp vdd vss dl_launch
+xtp1 fp0 rp0 rp1 fp1 rslp vdd vss dl_tap
+xtp2 fp1 rp1 rp2 fp2 rslp vdd vss dl_tap
+xtp3 fp2 rp2 rp3 fp3 rslp vdd vss dl_tap
+xtp4 fp3 rp3 rp4 fp4 rslp vdd vss dl_tap
+xtp5 fp4 rp4 rp5 fp5 rslp vdd vss dl_tap
+xtp6 fp5 rp5 rp6 fp6 rslp vdd vss dl_tap
+xtp7 fp6 rp6 rp7 fp7 rslp vdd vss dl_tap
+xtp8 fp7 rp7 rp8 fp8 rslp vdd vss dl_tap
 xldp8 rp8 vdd vss dl_load
 
 * line_n, launched by b2
-xln b2n fn0 rn0 rsln rsbl vdd vss dl_launch
-xtn1 fn0 rn0 rn1 fn1 rsln rsbl vdd vss dl_tap
-xtn2 fn1 rn1 rn2 fn2 rsln rsbl vdd vss dl_tap
-xtn3 fn2 rn2 rn3 fn3 rsln rsbl vdd vss dl_tap
-xtn4 fn3 rn3 rn4 fn4 rsln rsbl vdd vss dl_tap
-xtn5 fn4 rn4 rn5 fn5 rsln rsbl vdd vss dl_tap
-xtn6 fn5 rn5 rn6 fn6 rsln rsbl vdd vss dl_tap
-xtn7 fn6 rn6 rn7 fn7 rsln rsbl vdd vss dl_tap
-xtn8 fn7 rn7 rn8 fn8 rsln rsbl vdd vss dl_tap
-xtn9 fn8 rn8 rn9 fn9 rsln rsbl vdd vss dl_tap
+xln b2n fn0 rn0 rsln vdd vss dl_launch
+xtn1 fn0 rn0 rn1 fn1 rsln vdd vss dl_tap
+xtn2 fn1 rn1 rn2 fn2 rsln vdd vss dl_tap
+xtn3 fn2 rn2 rn3 fn3 rsln vdd vss dl_tap
+xtn4 fn3 rn3 rn4 fn4 rsln vdd vss dl_tap
+xtn5 fn4 rn4 rn5 fn5 rsln vdd vss dl_tap
+xtn6 fn5 rn5 rn6 fn6 rsln vdd vss dl_tap
+xtn7 fn6 rn6 rn7 fn7 rsln vdd vss dl_tap
+xtn8 fn7 rn7 rn8 fn8 rsln vdd vss dl_tap
+xtn9 fn8 rn8 rn9 fn9 rsln vdd vss dl_tap
 xldn9 rn9 vdd vss dl_load
 
 * line clocks, the opposite input or the own time-out
@@ -181,32 +177,15 @@ cw_therm13 therm13 vss 2f
 cw_therm14 therm14 vss 2f
 cw_therm15 therm15 vss 2f
 
-* flag flip-flops, clocked once both lines are sampled
-xpf1 xf gbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ stacked, the timed rising edge
-xpf2 ckf gbn xf vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ stacked, the timed rising edge
-xnf1 ckf gbp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
-xnf2 ckf gbn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
-xfo over ckf flag_over vdd vss tspc_dff
-xfu under ckf flag_under vdd vss tspc_dff
-cw_ckf ckf vss 1f
+* Sample rises once both line clocks have fired, and clocks the flag flip-flops too. rst
+* disarms both line clocks, which drops sample, and they stay disarmed until a2 and b2 are idle.
+xps1 ys gbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ stacked, the timed rising edge
+xps2 sample gbn ys vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ stacked, the timed rising edge
+xns1 sample gbp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample once a clock is disarmed
+xns2 sample gbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample once a clock is disarmed
+xfo over sample flag_over vdd vss tspc_dff
+xfu under sample flag_under vdd vss tspc_dff
 cw_flag_over flag_over vss 2f
 cw_flag_under flag_under vss 2f
-
-* Sample rises one gate pair after the flag clock. rst clears it and sets dis, which holds it
-* low until the flag clock has fallen, because the clocks fall only after rst has ended.
-xps1 sd ckf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ delay covers the flag clock to q
-xns1 sd ckf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ delay covers the flag clock to q
-xpd1 dp rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
-xpd2 disb dis dp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
-xpd3 disb ckf dp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ logic only
-xnd1 disb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sets dis as soon as rst arrives
-xnd2 disb dis dn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds dis while ckf is high
-xnd3 dn ckf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnd2
-xpd4 dis disb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ fast clear of sample
-xnd4 dis disb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ logic only
-xpq1 ys sd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ drives sample to reset_gen
-xpq2 sample dis ys vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ series with xpq1
-xnq1 sample sd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
-xnq2 sample dis vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample
 cw_sample sample vss 2f
 .ends delay_line

@@ -1,12 +1,11 @@
-* ta_stage2: vernier time amplifier stage, Tv about 170 ps, tau about 540 ps
+* ta_stage2: vernier time amplifier stage, Tv about 128 ps, tau about 390 ps
 .subckt ta_stage2 a1 b1 rst a2 b2 over2 under2 vdd vss
 
 * local rst buffer
-xrb_p rstb rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ releases the stage
-xrb_n rstb rst vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ clears the whole stage at once
+xrb_p rstb rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ releases the stage, drives every reset device
+xrb_n rstb rst vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ clears the whole stage at once
 xrd_p rstd rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on rstb
 xrd_n rstd rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the gate outputs after the latches
-cw_rstb rstb vss 1f
 
 * vernier buffers, latch P sees a slow and b fast, latch N the reverse
 xslow_a a1 rstb pin1 vdd vss s2_slow
@@ -27,10 +26,6 @@ xflag_over pout1 rstd over2 vdd vss s2_flag
 xflag_under nout2 rstd under2 vdd vss s2_flag
 xdummy_p pout2 rstd vdd vss s2_dummy
 xdummy_n nout1 rstd vdd vss s2_dummy
-
-* wires to the next block
-cw_over2 over2 vss 1f
-cw_under2 under2 vss 1f
 .ends ta_stage2
 
 .subckt s2_fast in rstb out vdd vss
@@ -40,47 +35,47 @@ xx_n1 x in x_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge, strong
 xx_n2 x_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on before the edge
 xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
 xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
-cw_out out vss 0.5f
 .ends s2_fast
 
 .subckt s2_slow in rstb out vdd vss
 xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
 xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
-xx_n1 x in x_mid vss sg13_lv_nmos w=0.5u l=1.3u ng=1 $ timed falling edge, weak side sets Tv
-xx_n2 x_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on before the edge
+xx_n1a x in x_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ timed falling edge, short-channel stack so Tv tracks the gates
+xx_n1b x_s1 in x_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ next unit of the weak stack
+xx_n1c x_s2 in x_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ next unit of the weak stack
+xx_n2 x_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ on before the edge, last unit of the weak stack
 xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
 xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
-cw_out out vss 0.5f
 .ends s2_slow
 
 .subckt s2_latch in1 in2 out1 out2 rstb vdd vss
 xp1a out1 in1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ restores out1 when in1 falls
-xp1b out1 out2 vdd vdd sg13_lv_pmos w=1u l=0.6u ng=1 $ regeneration, length sets gm
-xp1r out1 rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ direct reset of the latch node
+xp1b out1 out2 vdd vdd sg13_lv_pmos w=0.5u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners
+xp1r out1 rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ direct reset of the latch node within the rst pulse at slow_cold
 xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input switch
-xn1b m1 out2 f1 vss sg13_lv_nmos w=1u l=0.6u ng=1 $ regeneration, length sets gm
+xn1b m1 out2 f1 vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners
 xn1f f1 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ cuts the pull-down on rst
 xp2a out2 in2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of xp1a
-xp2b out2 out1 vdd vdd sg13_lv_pmos w=1u l=0.6u ng=1 $ mirror of xp1b
-xp2r out2 rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of xp1r
+xp2b out2 out1 vdd vdd sg13_lv_pmos w=0.5u l=0.15u ng=1 $ mirror of xp1b
+xp2r out2 rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ mirror of xp1r
 xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of xn1a
-xn2b m2 out1 f2 vss sg13_lv_nmos w=1u l=0.6u ng=1 $ mirror of xn1b
+xn2b m2 out1 f2 vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ mirror of xn1b
 xn2f f2 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1f
-xc_o1_0 out1 vss cap_cmim w=5.5u l=5.5u $ node load that sets tau
-xc_o2_0 out2 vss cap_cmim w=5.5u l=5.5u $ node load that sets tau
+xc_o1_0 out1 vss cap_cmim w=3.6u l=3.6u $ node load that sets tau
+xc_o2_0 out2 vss cap_cmim w=3.6u l=3.6u $ node load that sets tau
 .ends s2_latch
 
 .subckt s2_done in1 in2 rstb rst y vdd vss
 * pmos sources on the other input, so the gate reads the difference and not the common sag
-xz_p1 z in1 in2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ on once in1 is below in2
-xz_p2 z in2 in1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ mirror of xz_p1
-xz_n1 z in2 z_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds z low while both inputs are high
-xz_n2 z_mid in1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series with xz_n1
-xz_nr z rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears z on rst, before the latch has recovered
+xz_p1 z in1 in2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ on once in1 is below in2, 0.3 um2 for matching
+xz_p2 z in2 in1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ mirror of xz_p1
+xz_n1 z in2 z_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds z low while both inputs are high
+xz_n2 z_mid in1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ series with xz_n1
+xz_nr z rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ clears z on rst against the pmos pair, before the latch has recovered
 xw_p1 w z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on z
 xw_p2 w rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ forces the output low on rst
-xw_n1 w z w_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ timed falling edge
-xw_n2 w_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series with xw_n1
+xw_n1 w z w_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge
+xw_n2 w_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series with xw_n1
 xy_p y w vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the next stage
 xy_n y w vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half the pmos
 .ends s2_done

@@ -8,6 +8,14 @@ xin ref fb rst a b vdd vss input_pair
 xs1 a b rst a1 b1 over1 under1 vdd vss ta_stage1
 xs2 a1 b1 rst a2 b2 over2 under2 vdd vss ta_stage2
 
+* wires between the drawn stages and their neighbours
+cw_a1 a1 vss 2f
+cw_b1 b1 vss 2f
+cw_over1 over1 vss 1f
+cw_under1 under1 vss 1f
+cw_over2 over2 vss 1f
+cw_under2 under2 vss 1f
+
 * range flags of both stages
 xor_over over1 over2 over_any vdd vss flag_or
 xor_under under1 under2 under_any vdd vss flag_or

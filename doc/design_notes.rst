@@ -1,63 +1,20 @@
 Design notes
 ============
 
-The converter converts at the typical corner on transistors: the ``tdc_sweep`` bench
-(schematic, tt, 1.2 V, 25 C, ``signoff sim``) gives a monotonic code with no missing code,
-16 codes spanned over -10 to +10 ps and an LSB of 1.107 ps. It is still too slow for the slow
-corners, where conversions are lost, and the figures below say where the time goes. Every
-figure on this page is from the schematics (no layout exists yet), and each names the run
-that made it. The development runs (block benches in plain ngspice with the sign-off
-command's corner libraries) are not part of the project; the ``signoff sim`` runs use the
-benches in ``benches/``.
+The converter converts at every corner on the extracted amplifier stages: ``tdc_sweep``
+(``signoff run``, the two stages extracted from their layout with capacitance, every other
+block schematic) loses no conversion at any corner, and at typical it gives 16 codes over
+-10 to +10 ps with none missing and an LSB of 1.15 ps. Its first conversion after reset is
+one code off (below), and at the slow corners the reset still ends too close to the next
+cycle. Every figure on this page names the run that made it and says whether the stages
+were schematic or extracted. The development runs (block benches in plain ngspice with the
+sign-off command's corner libraries) are not part of the project; the ``signoff sim`` and
+``signoff run`` runs use the benches in ``benches/``.
 
-Timeline at typical
--------------------
+Corners
+-------
 
-From a saved run of five back-to-back conversions of the whole converter (plain ngspice,
-typical, Tin = 0, +5, -5, 0, 0 ps, 20 ps maximum step) and from the ``tdc_timing`` bench.
-Every conversion had exactly one sample and one rst pulse, each edge inside its own cycle,
-and every stage node was low again about 1.5 ns before the next ref edge. The codes read 8,
-13 and 4 for the first three conversions, and valid rose with the first of them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step (Tin = 0)
-     - Budget
-     - Measured
-   * - ref to a (input pair)
-     - 0.06 ns
-     - 0.077 ns
-   * - later of a, b to later of a1, b1 (stage 1)
-     - 0.35 ns
-     - 0.57 ns (0.60 ns at +-10 ps)
-   * - later of a1, b1 to later of a2, b2 (stage 2)
-     - 1.0 ns
-     - 1.00 ns (1.19 ns at +-10 ps)
-   * - later of a2, b2 to sample
-     - 0.3 ns
-     - 0.38 ns (0.67 ns from the earlier edge at +-300 ps)
-   * - sample to the end of rst
-     - 0.25 ns
-     - 0.48 ns (rst 0.23 ns wide)
-   * - later input edge to the end of rst
-     - 1.96 ns
-     - 2.51 ns
-
-``tdc_timing`` at typical gives a worst conversion time of 2.25 ns and a worst reset time of
-2.73 ns over its cases (Tin from -50 to +50 ps and a missing fb edge), with no range or valid
-error. The stages take 0.39 ns more than their budget and the quantizer and reset 0.31 ns more.
-
-Risk check at the corners
--------------------------
-
-``ta_transfer`` was run with ``signoff sim`` at slow_hot, slow_cold and fast_cold, and
-``tdc_timing`` at slow_cold and slow_hot; the gain, LSB and fast_cold timing figures below
-are from the CI runs of ``signoff run`` (the last took 25 minutes of wall time and 104 minutes of CPU on
-8 cores). The offsets and time constants come from the
-front end's development bench (input pair and both stages, rst placed late enough for the
-corner): Tv is the time between the two inputs of a latch at Tin = 0, and tau is fitted to the
-stage law with that Tv. Ttap is from the delay line's development bench.
+From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (extracted stages):
 
 .. list-table::
    :header-rows: 1
@@ -67,105 +24,286 @@ stage law with that Tv. Ttap is from the delay line's development bench.
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Ttap (ps)
-     - 38.6
-     - 61.0
-     - 58.3
-     - 25.2
-   * - Tv1 / Tv2 (ps)
-     - 45.2 / 169.9
-     - 79.2 / 297.7
-     - 47.8 / 188.6
-     - 27.8 / 105.8
-   * - tau1 / tau2 (ps)
-     - 161 / 539
-     - 256 / 936
-     - 195 / 643
-     - 107 / 340
-   * - gain at 2 / 10 ps (``ta_transfer``)
-     - 33.1 / 35.4
-     - 29.2 / 29.7
-     - 42.2 / 45.7
-     - 37.3 / 47.6
-   * - gain_error_pct (``ta_transfer``)
-     - 6.6
-     - 1.6
-     - 7.4
-     - 26.6
-   * - LSB (ps, ``tdc_sweep``)
-     - 1.107
-     - 2.03, 40 of 81 conversions lost
-     - 1.25, 40 of 81 conversions lost
-     - 0.643
-   * - conversion / reset time (ns)
-     - 2.25 / 2.73
-     - bench fails, conversions lost
-     - 2.65 to 3.00 / 3.40 to 3.76 where a case converts
-     - 1.51 / 2.39
-   * - gate factor (Ttap) / tau1 / tau2 factor
-     - 1 / 1 / 1
-     - 1.58 / 1.59 / 1.74
-     - 1.51 / 1.21 / 1.19
-     - 0.65 / 0.66 / 0.63
+   * - gain, 1 to 10 ps (``ta_transfer``)
+     - 32.3 to 37.6
+     - 35.0 to 37.5
+     - 28.3 to 29.8
+     - 27.0 to 37.3
+   * - gain_error_pct
+     - 16.2
+     - 7.2
+     - 5.3
+     - 37.0
+   * - stage gains G1 / G2 (law fit)
+     - 4.88 / 6.63
+     - 4.95 / 7.10
+     - 4.64 / 6.20
+     - 4.66 / 6.07
+   * - LSB (``tdc_sweep``)
+     - 1.15 ps
+     - 2.79 ps
+     - 1.925 ps
+     - 0.875 ps
+   * - code decreases / codes spanned / lost conversions
+     - 1 / 16 / 0
+     - 5 / 10 / 0
+     - 1 / 11 / 0
+     - 0 / 16 / 0
+   * - power (``tdc_sweep``, for information off typical)
+     - 1.58 mW
+     - 1.27 mW
+     - 1.29 mW
+     - 1.99 mW
+   * - conversion / end of rst, worst case (``tdc_timing``)
+     - 2.04 / 2.50 ns
+     - bench fails, 3.26 / 3.93 ns where cases convert
+     - bench fails, 3.26 / 3.93 ns where cases convert
+     - 1.37 / 2.36 ns
+   * - Ttap (delay line alone, development run, schematic)
+     - 38.6 ps
+     - 61.0 ps
+     - 59.5 ps
+     - 25.8 ps
 
-Four things follow. At slow_cold tau grows less than the gates, so the gain rises to about 44.
-At slow_hot the long-channel slow vernier devices lose more than the gates (Tv1 and Tv2 grow by
-1.75), so the stages alone take 2.9 ns. At fast_cold Tv shrinks to 0.62 of typical while Tin
-does not, so x2 reaches 0.67 and the gain at 10 ps is 27 % above its value at 2 ps. The LSB
-follows Ttap at both ends and leaves the 0.8 to 2.0 ps window at fast_cold and slow_hot. At
-both slow corners every second conversion is lost, because rst ends 3.4 to 3.8 ns after the
-input edges and the input pair re-arms too late for the next ref edge (its arm latch is
-released through two small rst buffers that lag rst by about 0.3 ns there). These are the
-corner items of ``signoff/pending``.
+At typical the cases of ``tdc_timing`` (Tin = -50, -20, -10, 0, 10, 20, 50 ps, fb missing)
+convert in 1.60 to 2.04 ns and rst ends 2.05 to 2.50 ns after the later input edge. At
+slow_hot and slow_cold they convert in 2.90 to 3.26 ns and rst ends 3.57 to 3.93 ns; the
+case after Tin = -50 ps is dropped there, because rst ends about 60 ps before the next ref
+edge and the input pair cannot arm so late. At fast_cold the gain at 10 ps is 37 % above
+its value at 2 ps: Tv2 shrinks to 74 ps while the stage-1 output at 10 ps does not, so x2
+reaches 0.63.
+
+The blocks at typical, from a development run of the whole converter (schematic stages of
+that time): ref to a 65 ps, stage 1 0.51 ns, stage 2 0.72 ns, the later of a2 and b2 to sample
+0.25 ns (0.21 ns at full scale), sample to rst 0.22 ns and rst 0.23 ns wide. At slow_hot the
+same run gave 0.096, 0.84, 1.26, 0.39, 0.33 and 0.37 ns.
+
+Gain over the corners
+---------------------
+
+The LSB is Ttap / G,
+and Ttap follows the gates (0.65 of typical at fast_cold, 1.58 at slow_hot, 1.51 at
+slow_cold). With the window of 0.8 to 2.0 ps the gain must be about the same at fast_cold and
+slow_hot (G(fast_cold) / G(slow_hot) at most 1.03) and may fall by no more than about 4 % at
+slow_cold. The first stages did the opposite: the long-channel slow vernier devices (0.7 um by
+0.5 um and 0.5 um by 1.3 um) grew by 1.75 at slow_hot and shrank to 0.62 at fast_cold, while
+the stage-1 tau grew by only 1.59 and 1.21 (slow_hot, slow_cold), so G was 29 at slow_hot and
+37 at fast_cold, and the CI sweep gave 2.03 and 0.643 ps. We measured the offset and gain of
+each stage at the four corners on the amplifier's development bench (input pair and both
+stages, Tin = -10 to 10 ps) for these choices of the slow device and the latch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-1 slow device, latch regeneration devices
+     - G1 typ / slow_hot / slow_cold / fast_cold (at 2 ps)
+   * - one 0.7/0.5 um, 1/0.3 um (first design)
+     - 6.71 / 6.03 / 7.87 / 7.22
+   * - 0.7/0.5 um with a 0.6/0.13 um footer, 1/0.3 um
+     - 4.37 / 3.97 / 3.94 / 4.67
+   * - two 1/0.2 um, 1/0.3 um
+     - 12.9 / 12.1 / 14.2 / 12.9
+   * - two 0.65/0.13 um, 1/0.3 um
+     - 7.15 / 6.87 / 4.82 / 7.14
+   * - three 1/0.13 um (two switched, footer), 1/0.3 um
+     - 6.21 / 6.05 / 4.31 / 5.98
+   * - three 1/0.13 um, 1/0.26 um
+     - 5.68 / 5.54 / 4.03 / 5.48
+   * - three 1/0.13 um, 0.5/0.13 um
+     - 6.09 / 6.29 / 5.85 / 5.62
+
+Long-channel devices keep the gain at slow_cold but lose it at slow_hot; a stack of
+short-channel 1 um devices follows the gates at slow_hot and fast_cold but grows by 1.65 at
+slow_cold, where the latch's tau grows by only 1.2 with long regeneration devices. Only
+short-channel devices on both sides (stack and regeneration) keep G1 within 12 % over the
+four corners. Narrow devices (0.65 um) follow the gates worse than 1 um ones. Stage 2 got the
+same treatment (five 1/0.13 um units and the footer, regeneration 0.5/0.15 um), and on the
+schematics the two-stage gain at 2 ps became 32.5 / 38.3 / 31.5 / 25.8 (development bench).
+The latency of stage 2 fell from 0.85 to 1.07 ns to 0.74 to 0.97 ns at typical, because Tv2
+came down from 170 to 128 ps. The drawn stages then needed three units in stage 2 and larger
+stage-1 regeneration devices (1 um, for the offset), as the sections below explain.
+
+On the drawn stages the same choices give G1 4.6 to 4.95 and G2 6.1 to 7.1 over the four
+corners (table above). The LSB is inside its window at typical, slow_cold and fast_cold; at
+slow_hot the sweep's codes at -10 to -6 ps are erratic, so its LSB reads 2.79 ps.
+
+Offset
+------
+
+The offset is taken before any trim, from ``ta_offset`` with 30 fixed-seed mismatch samples
+at typical. For each sample, the sign-off command loads the kit's mismatch libraries and each
+MOS draws its threshold (3.9 mV um for nmos and 2.2 mV um for pmos, over the square root of
+W L), its mobility (0.5 and 0.33 % um), and its W and L (4 nm and 2 nm, absolute). The MIM
+capacitors draw 1 % um of area.
+
+To see where the offset comes from, every device of the input pair and both stages was
+shifted by 10 mV of threshold and by 1 % of mobility in turn (``alter`` on the model instance,
+Tin = 0, referred to the input with the measured gain), and the L and W draws were converted
+to an equivalent threshold on a one-device deck, because altering L on a compiled model
+instance had no effect. On the cells of the first landing this linear sum gave 2.46 ps
+against 3.09 ps measured, and it predicted the worst sample (-6.78 ps) as -6.34 ps. Its
+largest term was one stage-1 latch regeneration nmos (1 um by 0.3 um), which drew 2 sigma
+weak in both threshold and mobility (-1.70 ps); the stage-1 latches gave -3.85 ps of that
+sample. By group, the sigma was 1.43 ps for the stage-1 latches, 0.98 ps for the stage-1
+completion gates, 0.90 ps for each input-pair half, 0.71 and 0.64 ps for the stage-1 slow and
+fast buffers, and 0.63 ps for the stage-2 latches.
+
+Two lessons set the present sizes. The kit's L sigma is absolute, so a short-channel pmos on
+the timed path (the input pair's 6 um output pmos, the buffers' 2 um output pmos) carries
+6 to 7 mV of threshold-equivalent mismatch at any width; only a longer channel helps it. An
+nmos at 0.13 um has little L mismatch, so area helps there. The short-channel regeneration
+devices that make the gain follow the corners (next section) are the offset's weak point: at
+0.5 um by 0.13 um one stage-1 regeneration nmos moved the input by 0.74 ps for 10 mV (15 mV
+sigma), and the 30 samples read 4.84 ps (schematic, development run). At 1 um, with the
+capacitor enlarged to keep tau, they read 4.29 ps on the drawn stages (last sign-off run, extracted).
+
+Layout
+------
+
+Both stages, with their vernier buffers, are drawn by ``layout/ta_stages.py`` from the kit's
+SG13_dev PCells (``make layout``). Each stage is a stack of mirrored row pairs (nmos and pmos)
+between Metal1 rails: the vernier buffers (slow_a, fast_b, the rst buffer on the axis,
+fast_a, slow_b), the latch core, and the rest of the completion, flag and dummy gates. The
+right half of every pair holds the twins of the left half at mirrored positions (P and N
+swapped, and out1 and out2 swapped inside a latch), every net shares its wiring row with its
+twin, and each net that leaves its row takes a Metal3 column mirrored on its twin's. The two
+NAND latches share one row pair, each with its out2 half mirrored on its out1 half, so the
+latch pair is common-centroid about the axis, and the input devices of the gates that read a
+latch node sit beside it. The four MIM capacitors form one row over the core, centred on the
+axis. Nets that cross the axis (a and b, rst) are split into two mirrored columns joined on
+Metal4.
+
+Both cells are clean in the kit's KLayout deck and match their schematics (``signoff run``
+on ``signoff/ta_stage1.toml`` and ``signoff/ta_stage2.toml``, kind analog), and each has two
+rows on that stage alone: its gain (a secant over two conversions at +-5 ps for stage 1 and
++-30 ps for stage 2) and its systematic output offset, both on the extracted netlist at the
+four corners. The models configuration simulates the extracted stages (capacitance only), and
+the drawn cells carry no wire estimates.
+
+**Latch nodes three times the MIM.** The first drawing gave every net its own track in one
+wide channel: 17 to 26 fF of wiring on each stage-1 latch node against a 7 fF MIM, and out1
+and out2 of one latch 7 fF apart. The extracted stage-1 gain was 36 and the stage did not
+decide at the slow corners. The latch core now sits in one row pair with the reading gates
+beside it, and its nodes carry 12.4 to 12.8 fF, out1 and out2 within 0.3 fF. About 3.5 fF of
+that is fixed by the PCells (the MIM's top plate and the drain strips of the 8 um reset pmos).
+
+**Offset from the routing.** With twins on different wiring rows and the right half placed
+after the longer of its two rows, the input nets a and b differed by 4.7 fF and the slow
+buffers' inner nodes by 1 fF. The extracted stage 1 gave -121 and -56 ps at -5 and +5 ps, an
+output offset of -88 ps (-13.5 ps at the input), and stage 2 -84 ps. The offset rows were
+added then. Mirroring every twin about one axis brought every twin pair within 0.02 fF and the
+offsets to 0.8 to 1.8 ps (stage 1) and -0.2 to -0.4 ps (stage 2) at the four corners (last runs of both configurations).
+
+**Wiring on the buffer nodes moves Tv.** Extracted wiring on the slow stacks' inner nodes
+(about 5 fF on x and 1.4 to 2.7 fF on each stack node) slows the slow buffer more than the
+fast one, so the drawn stages had a larger Tv than the schematic. Larger MIMs first restored
+the gain, but they made both stages too slow to decide inside the cycle at slow_hot. The
+stage-2 stack is now four units and both MIMs are smaller (3.6 um in stage 2 and 4.0 um in stage 1).
+
+**Gain decks and the first conversion.** A conversion that starts from the power-up state
+came out about 36 ps shorter at the stage-2 output than one that follows a conversion and a
+reset, whatever its sign, so the stage-2 deck's offset read +33 ps on the schematic. The
+deck now runs one unmeasured conversion first, so that each measured one follows a
+conversion of the other sign.
+
+Crossings
+---------
+
+``make crossings`` runs ``ta_transfer``, ``tdc_timing`` and ``tdc_sweep`` at five crossings of
+the specification's ranges through ``benches/crossings/crossings.toml`` (outside CI): slow and
+cold at high supply (ss, 1.32 V, -40 C), fast and hot at low supply (ff, 1.08 V, 105 C), and
+passives against transistors (ff, 1.32 V, -40 C with worst-case passives; ss, 1.08 V at 105 C
+and at -40 C with best-case passives). It was run once, on the cells of the first landing
+(schematic stages), and not again on the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold_high
+     - fast_hot_low
+     - fast_cold_wcs
+     - slow_hot_bcs
+     - slow_cold_bcs
+   * - gain (20 to 60)
+     - 32.4 to 35.8
+     - 30.3 to 31.5
+     - 42.9 to 54.6
+     - 24.9 to 25.2
+     - 36.5 to 38.9
+   * - gain_error_pct (at most 20)
+     - 10.3
+     - 3.5
+     - 27.1, missed
+     - 1.3
+     - 6.4
+   * - lsb (0.8 to 2.0 ps)
+     - 1.089
+     - 1.232
+     - not run
+     - not run
+     - not run
+   * - conversion / reset (at most 3.5 ns)
+     - 2.01 / 2.52
+     - 2.53 / 3.02
+     - 1.57 / 2.39
+     - bench fails
+     - bench fails
+
+At slow_hot_bcs no case converted and at slow_cold_bcs two cases were missing, the same loss
+of conversions as at the locked slow corners then; fast_cold_wcs repeats the fast_cold
+flatness miss. No block stopped working at a crossing where it works at the locked corners,
+so no crossing became a row of its own; the misses are those of ``signoff/pending``.
 
 CPU time
 --------
 
 One ngspice thread, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of each
-input edge.
+input edge. The times below are the wall time of each run in the last ``signoff run`` of the
+converter's configuration (extracted stages, eight runs at once on 8 cores, so close to their
+CPU time), and of the stage decks run alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - CPU
+     - Corners
+     - Time a run
      - Per simulated ns
    * - ``tdc_sweep`` (81 conversions, 337 ns)
-     - typ
-     - 1293 s
-     - 3.8 s
-   * - ``tdc_sweep``
-     - slow_cold
-     - 875 s
-     - 2.6 s (every second conversion lost)
+     - typ, slow_hot, slow_cold, fast_cold
+     - 1208, 1089, 1220, 1371 s
+     - 3.2 to 4.1 s
    * - ``tdc_timing`` (109 ns)
-     - typ
-     - about 345 s
-     - 3.2 s
+     - the same
+     - 386, 357, 388, 464 s
+     - 3.3 to 4.3 s
    * - ``ta_transfer`` (129 ns)
-     - typ
-     - about 125 s
-     - 1.0 s
+     - the same
+     - 169, 148, 156, 201 s
+     - 1.1 to 1.6 s
    * - ``ta_offset`` (one sample, 3 to 5 conversions)
-     - typ
-     - about 16 s
+     - typ, 30 samples
+     - about 17 s each
      -
    * - ``ta_noise``
-     - typ
-     - 15 s
+     - the same four
+     - 23 to 33 s
      -
+   * - ``stage1_gain`` (9 ns), ``stage2_gain`` (13.5 ns), with extraction
+     - typ
+     - 10 s, 12 s
+     - about 1 s
 
-CI (``.ci/run`` in a clean clone, with ``signoff run`` at every corner and the 30 offset
-samples) took 25 minutes of wall time and 104 minutes of CPU on 8 cores; the four sweeps, of
-up to 22 minutes each, set its length. The whole converter costs 3.8 s of CPU a simulated ns
-against a target of 2 s. The delay
-line (528 MOS on two complementary chains a line and 34 flip-flop loads) is the largest part.
+The converter's sign-off run took 26 minutes of wall time on 8 cores; the four sweeps, of 18
+to 23 minutes each, set its length. The whole converter costs 3.2 to 4.1 s of CPU a
+simulated ns against a target of 2 s. The delay line (about 500 MOS on two complementary
+chains a line and 34 flip-flop loads) is the largest part.
 
 Step halving
 ------------
 
-Two runs at typical were repeated with the maximum step halved to 10 ps and the breakpoint
+On the cells of the first landing, two runs at typical were repeated with the maximum step halved to 10 ps and the breakpoint
 spacing halved to 1 ps (plain ngspice on the decks that ``signoff sim`` wrote; 1559 s of CPU
 for the halved sweep against 1293 s).
 
@@ -187,8 +325,10 @@ Front end and amplifier stages
 **Vernier offset from a capacitor.** The first cut made each slow buffer the fast buffer
 with a MIM capacitor on its inner node, so Tv tracked the capacitor and the large capacitor
 slowed the reset. Both buffers are now the same two-gate buffer, and they differ only in the
-timed nmos of the first gate (fast 2 um by 0.13 um, stage-1 slow 0.7 um by 0.5 um, stage-2
-slow 0.5 um by 1.3 um), with equal output loads.
+timed pull-down of the first gate, with equal output loads. The fast buffer has one 2 um by
+0.13 um nmos over a 2 um footer; the slow buffer has a stack of short-channel 1 um units (two
+and the footer in stage 1, five and the footer in stage 2), so that Tv follows the gates over
+the corners (see "Gain over the corners").
 
 **Completion gate on the common sag.** The skewed NAND2 switched at 0.51 V for one input and
 0.59 V for both, above the latch's metastable voltage of 0.50 V, and its weak pmos rose
@@ -197,17 +337,18 @@ the difference between the two nodes and not their common sag.
 
 **Stronger latch stacks killed the gain.** Wider latch input devices let the first node fall
 before the second input arrived, and G1 fell to 1.8. The gain of this latch comes from a slow
-pull-down of a large node, so its latency grows with tau. The latch node capacitors are
-2 um by 2 um (stage 1) and 5.5 um by 5.5 um (stage 2).
+pull-down of a large node, so its latency grows with tau. The latch node capacitors are now
+6.0 um by 6.0 um (stage 1) and 7.2 um by 7.2 um (stage 2), sized on the extracted layout.
 
 **Second rising edge after rst (L1).** The latch nodes were still low when rst ended, because
 the pull-down fought the reset pmos. Each latch now has a direct reset pmos and an nmos footer
 cut by rst, every vernier buffer output and every completion output is forced low by rst, and
 the stage nodes are idle 190 ps after rst rises (425 ps at slow_cold).
 
-**Latency over budget (open, three attempts).** Stage 1 takes 0.57 ns against 0.35 ns and
-stage 2 1.0 to 1.19 ns against 1.0 ns. Three attempts were made on copies of the cells and
-none was kept:
+**Latency over budget (open, five attempts).** In the first landing stage 1 took 0.57 ns
+against 0.35 ns and stage 2 1.0 to 1.19 ns against 1.0 ns. Five attempts were made on copies
+of the cells. The completion gate of the first is now in the cells, with its reset fixed
+(below); the others were not kept:
 
 1. A faster completion gate (short-channel pmos, stronger second stage) brought stage 1 to
    0.46 ns and stage 2 to 0.83 to 1.02 ns at the same gain (typical), because about 0.34 ns of
@@ -220,20 +361,67 @@ none was kept:
    fast_cold flatness (14 %) with 0.36 and 0.97 to 1.10 ns at typical, but with short-channel
    slow devices Tv grew to 87 and 375 ps at slow_cold and the gain fell to 8.
 
+4. A stronger completion clear (the rst-gated pull-up of the gate's middle node at 3 um, the
+   output nmos at 3 um in stage 1 and 2 um in stage 2) with a shorter rst pulse (the width
+   nmos of ``reset_gen`` at 0.13 um): on ``tdc_timing`` (schematic) the conversion grew by
+   about 50 ps at every corner, the end of rst moved by less than 20 ps, and the range cases
+   failed twice at slow_hot.
+
+5. A completion pmos pair twice as wide (4 um by 0.15 um) in both stages, because on the drawn
+   stages the completion node rose 450 ps (stage 1) and 580 ps (stage 2) after the winning
+   latch node crossed mid-rail at slow_hot: the wider pair loaded the latch nodes, the gain
+   rose to 40 to 48 at typical, and at slow_hot and slow_cold every second conversion of
+   ``tdc_timing`` was lost (extracted).
+
+On the drawn stages the winning latch node falls only as fast as the regeneration nmos can
+discharge the MIM and the wiring, and the completion gate waits for it. Three sizings of
+stage 2 were run on the extracted core at slow_hot (``ta_transfer``): five units and a
+7.2 um MIM, four units and 5.8 um, both with 0.5 um regeneration devices, did not decide inside
+the cycle; 0.7 um regeneration devices decided but gave a two-stage gain of 16 to 18. Three
+units and a 3.6 um MIM (with a 4.0 um MIM in stage 1) decide at every corner with a gain of
+28 to 38, and are the present sizes.
+
 The latency of this latch is set by the slew of its large node, so at a fixed Tv2 stage 2
 cannot be made much faster without a new latch (a pull-down current large against the
-regeneration gm). The completion gate of attempt 1 is the most promising start, once its
-node is reset directly by rst.
+regeneration gm). With the short-channel slow stacks Tv2 came down from 170 to 128 ps and
+stage 2 from 0.85 to 1.07 ns to 0.72 to 0.97 ns at typical (development bench).
 
-**Input pair armed after its edge (open).** At slow_cold, with rst ending about 0.4 ns before
+**Completion gate stuck on through a short rst (attempt 1 at slow_cold).** The fast
+completion gate's pmos pair (2 um by 0.15 um, 0.3 um2 for matching) held its middle node
+high against the 0.5 um rst nmos while the latch nodes were still apart, so at slow_cold the
+output cleared only after the latch had recovered, 550 ps after rst rose, and the next stage
+fired again once rst had ended. The rst nmos is now 1.5 um, the stage's local rst buffer
+8 um by 8 um, and the latch reset pmos 8 um (stage 1) and 6 um (stage 2), so each latch node
+is back high within the pulse.
+
+**First conversion after reset one code off (open).** ``tdc_sweep`` reads code 1 at
+-10 ps for its first conversion and 0 for the next ones (typical, extracted stages), and 4
+then 3 at slow_cold, so ``monotonic_typ`` counts one decrease. The first conversion after a
+long reset comes out about 70 ps shorter at the stage-2 output (about 2 ps at the input). In a
+saved run of the first two conversions, the only stage nodes that differ before the two ref
+edges are the inner nodes of the slow stacks: after power-up they sit at +0.18 V (stage 1)
+and +0.29 V (stage 2), after a conversion at -0.22 V and +0.09 V, because they float once
+the stack is off and each conversion's falling input couples them down. Their start voltage
+sets how much charge the stack must move, so it moves Tv. The fix is to define them during
+rst (a small nmos to vss on each, gated by rst, which needs rst at the slow buffer); it was
+not made in this landing. The erratic codes at -10 to -6 ps at slow_hot may share this cause
+and were not analysed further.
+
+**Input pair armed after its edge.** At slow_cold, with rst ending about 0.4 ns before
 the next ref edge, the arm latch of one half was set while its input was already rising, and
-the set gate then fired on the arm instead of on the input edge (a rose 285 ps after ref, in
-the amplifier bench with rst 3.2 ns after ref). The arm request must be taken only while the
-input is low, and the arm latch released directly by rst rather than through two small rst
-buffers that lag it by 0.3 ns at slow_cold.
+the set gate then fired on the arm instead of on the input edge (a rose 285 ps after ref).
+The arm latch is now set only through a pmos pair gated by the input and by rst, so only while
+both are low, and cleared by rst itself, with a weak keeper. An input that is already high when
+rst ends cannot arm its half, so it is dropped rather than converted late. On a bench of the
+input pair loaded by stage 1, a fires on time when rst ends at least 100 ps (typical) or
+200 ps (slow_cold) before ref, and the edge is dropped when rst ends less than 60 or 100 ps
+before it. In between a can still be late (650 ps at most, with rst ending 110 ps before ref at
+slow_cold); this race belongs to any arming, and in the converter rst ends at least 0.35 ns
+before the next ref edge at every corner.
 
-**Input pair over budget (open).** ref to a is 77 ps against 60 ps. The rst device in the
-set gate's stack costs about 15 ps.
+**Input pair over budget.** ref to a was 77 ps against 60 ps. With the arm in place of the rst
+device in the set gate's stack it is 65 ps, and a falls 79 ps after rst (it was 152 ps) with a
+direct rst nmos on the output and a 4 um pull-up on the set node.
 
 Delay line, flip-flops and reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -259,18 +447,41 @@ discharge. The clock nmos now sits above the data nmos.
 15 ps at the amplifier output (about 0.35 LSB), seen as the difference between an ascending
 and a descending sweep of t(b2) - t(a2). Data arriving in the aperture leaves the middle node
 partly discharged, and the output stage then settles from its old state. A stronger data nmos,
-a weaker output stage and no keeper each left 7 to 13 ps. A clocked comparator of the two tap
-nodes was too slow to decide (64 ps after the clock) and gave bubbles. Thresholds 8 and 9 sit
-at -19.5 and +18 ps (mean of both sweep directions), within 2 ps of +-Ttap/2.
+a weaker output stage and no keeper each left 7 to 13 ps, and smaller evaluate and output
+devices (tried for power) moved the 7 to 8 threshold by more than 5 ps and made the history
+worse. A clocked comparator of the two tap nodes was too slow to decide (64 ps after the
+clock) and gave bubbles. Thresholds 8 and 9 sit at -19.5 and +19.0 ps (mean of both sweep
+directions, delay line alone, typical), within 1 ps of +-Ttap/2.
 
 **Second sample after rst.** The line clocks fall only after rst, because a2 and b2 clear late,
 so sample fired again. An arm latch on each line clock and one on sample stop this until both
 inputs are idle.
 
+**Sample six gates after the later edge.** sample went through the flag clock, an inverter
+and a disarm latch. It is now a NOR2 of the two gated line clocks and also clocks the two
+flag flip-flops; the gated-clock stack was widened from 2.4 to 2.7 um to keep the line clocks
+where they were. The later of a2 and b2 to sample is 0.25 ns at typical and 0.21 ns at full
+scale (it was 0.37 ns).
+
 **rst 400 ps wide, then 230 ps (open).** The pulse first waited for the loop through sample's
-own clear; a disarm latch on the trigger fixed that. rst is now 230 ps wide and comes 262 ps
-after sample, against 150 ps and about 100 ps. Driving about 160 fF of rst load from the
-sample input takes three or four stages of 60 to 75 ps.
+own clear; a disarm latch on the trigger fixed that. The pulse latch then did not latch
+(its feedback node fell before the latch output did), so the width came from the trigger's
+recovery; a stronger pull-down and a 0.25 um long width device make it latch now. The rst
+driver was larger than its load and driven at a fanout of about five; it is now 28 um by 12 um
+from an 8 um by 4 um stage. Sample to the end of rst is 0.45 ns at typical against 0.25 ns:
+rst starts 0.22 ns after sample and is 0.23 ns wide, and the width cannot come down while
+the stages need about 170 ps (typical) to 280 ps (slow) to clear their outputs, because the
+reset path does not watch them (attempt 4 above).
+
+**Power over the limit (open, three attempts).** 1.46 mW at typical against 1.2 mW (four
+back-to-back conversions at Tin = 0, development run with one supply a block): delay line
+0.92 mW (taps 0.51, flip-flops 0.12, line clocks 0.11, rst buffers 0.11), stage 1 0.15,
+stage 2 0.18, reset_gen 0.14, input pair 0.09. The attempts were removing the f-node rst
+helpers (no saving alone, because the tap current while rst pulls r against its pmos stayed
+at 0.1 to 0.14 mW, but the taps got faster), then scaling every tap device by 0.85 on that
+speed (together 0.11 mW less, Ttap unchanged at 38.6 ps), and smaller flip-flop devices
+(rejected, above). What is left is the switching of 38 tap nodes (about 0.4 mW) and the rst
+distribution (about 0.25 mW).
 
 **Reset synchroniser bypassed by a short rst_n pulse (L7).** rstn_sync was rst_n AND a
 flip-flop that could still hold 1. The synchroniser is now two static falling-edge flip-flops

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
-cases through it by hand. A second reading of the plan added three cases (S1 to S3), and a
-review of the first landing, read netlist by netlist and run at typical, added L1 to L8.
+cases through it by hand. A second reading of the plan added three cases (S1 to S3), a
+review of the first landing, read netlist by netlist and run at typical, added L1 to L8, and
+the corner, mismatch and layout work added C1 to C6.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -195,3 +196,54 @@ not built, and the part is listed in ``signoff/pending``.
        explicitly, every listed node must be idle there, and a failed meas fails the run.
      - ``tdc_timing``: a case whose rst does not fall, or whose nodes are not idle, before the
        next ref edge fails the run, as it does at slow_cold and slow_hot now.
+   * - C1
+     - The gain did not follow the tap delay over the corners: long-channel slow vernier
+       devices grew by 1.75 at slow_hot while the stage-1 tau grew by 1.59, so G was 29 at
+       slow_hot and 37 at fast_cold and the LSB 2.03 and 0.643 ps there.
+     - serious
+     - Short-channel stacks as the slow vernier devices and short-channel regeneration
+       devices, so that Tv and tau follow the gates together (design notes, "Gain over the
+       corners").
+     - Rows ``lsb`` and ``gain`` at every corner (``tdc_sweep``, ``ta_transfer``).
+   * - C2
+     - The first drawing of the stages put 17 to 26 fF of wiring on each latch node against
+       a 7 fF MIM, and its twins were routed apart: a and b differed by 4.7 fF and the
+       extracted stage 1 had an output offset of -88 ps (-13.5 ps at the input), which the
+       gain rows, secants over +-Tin, could not see.
+     - serious
+     - A compact latch core, every twin mirrored about one axis (all twin pairs within
+       0.02 fF), and an offset row on each drawn stage.
+     - Rows ``stage1_offset`` and ``stage2_offset`` (``signoff/ta_stage1.toml``,
+       ``signoff/ta_stage2.toml``, extracted, four corners), and ``offset_sigma``.
+   * - C3
+     - Offset contributors: the kit's L mismatch is absolute (2 nm), so a short-channel pmos
+       on a timed path carries 6 to 7 mV of threshold-equivalent mismatch at any width, and
+       the stage-1 regeneration devices dominate (one 2-sigma device gave -1.7 ps).
+     - serious
+     - Stage-1 regeneration devices at 1 um with the capacitor enlarged to keep tau; the
+       remaining terms are listed in the error budget.
+     - Row ``offset_sigma`` (``ta_offset``, 30 fixed seeds at typical), and the sensitivity
+       table in the design notes.
+   * - C4
+     - At slow_cold a completion gate held its output through the whole rst pulse, because
+       its pmos pair kept its middle node high while the latch nodes were still apart, and
+       the next stage fired again after rst.
+     - serious
+     - A 1.5 um rst nmos on the middle node, 8 um local rst buffers and stronger latch reset
+       pmos, so every latch node is back high within the pulse.
+     - ``tdc_timing`` idle check at slow_hot and slow_cold.
+   * - C5
+     - The drawn stages had a larger Tv than the schematics (wiring on the slow stacks' inner
+       nodes), and the larger MIMs that restored the gain made the stages too slow to decide
+       within the cycle at slow_hot.
+     - serious
+     - Shorter stage-2 stack and smaller MIMs, sized on the extracted netlists.
+     - Rows ``gain``, ``conversion_time`` and ``reset_time`` on the extracted core.
+   * - C6
+     - The first conversion after a long reset comes out about 2 ps (input) off the ones that
+       follow, so the sweep's first point reads one code high at typical and slow_cold: the
+       slow stacks' inner nodes float and start from +0.2 V after power-up but -0.2 V after a
+       conversion.
+     - serious
+     - Not fixed in this landing: each inner node needs a small rst-gated nmos to vss.
+     - Rows ``monotonic_typ`` and ``monotonic`` (``tdc_sweep``), open in ``signoff/pending``.

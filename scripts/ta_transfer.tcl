@@ -149,10 +149,24 @@ proc fit_stage {path tag} {
             set best [list $tv $tau]
         }
     }
-    if {$best eq {}} {
-        logpoints::fail "$path: no consistent law fit to the $tag lines"
+    if {$best ne {}} {
+        return $best
     }
-    return $best
+
+    # A stage far from its offset is linear, and its law then fixes only the gain.
+    # The gain comes from a straight line through the origin, and tau and Tv are left out.
+    set numerator 0.0
+    set denominator 0.0
+    foreach point $points {
+        lassign $point tin tout
+        set numerator [expr {$numerator + $tin * $tout}]
+        set denominator [expr {$denominator + $tin * $tin}]
+    }
+    set gain [expr {$denominator > 0.0 ? $numerator / $denominator : 0.0}]
+    if {$gain <= 0.0} {
+        logpoints::fail "$path: no consistent law fit and no positive gain in the $tag lines"
+    }
+    return [list linear $gain]
 }
 
 # A stage that did not decide inside its cycle prints "ta_point TIN missing". Within
@@ -218,6 +232,11 @@ logpoints::figure wide_undecided_points [llength $undecided]
 foreach stage {1 2} {
     set fit [fit_stage $path stage${stage}_point]
     if {$fit eq {}} {
+        continue
+    }
+    if {[lindex $fit 0] eq "linear"} {
+        puts "stage $stage: linear within its points, tau and Tv not fitted"
+        logpoints::figure g${stage} [lindex $fit 1]
         continue
     }
     lassign $fit tv tau

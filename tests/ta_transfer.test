@@ -153,7 +153,16 @@ test transfer-missing-file {a missing log fails} -body {
     lindex [run_transfer [file join $cases no_such.log]] 0
 } -result 1
 
-test transfer-bad-stage {stage lines with no consistent fit fail} -body {
+test transfer-linear-stage {a linear stage gives its gain and no tau} -body {
+    set lines [sweep {linear 32.0 0.0}]
+    foreach tin {-4 -3 -2 -1 1 2 3 4} {
+        lappend lines "stage1_point $tin [expr {7.0 * $tin}]"
+    }
+    lassign [run_transfer [write_case transfer_linear_stage.log $lines]] status output
+    list $status [format %.3f [figure $output g1]] [string match "*tau1_ps*" $output]
+} -result {0 7.000 0}
+
+test transfer-bad-stage {stage lines with no consistent fit and no gain fail} -body {
     set lines [sweep {linear 32.0 0.0}]
     foreach tin {-3 -2 -1 1 2 3} {
         lappend lines "stage1_point $tin 0"

@@ -18,34 +18,42 @@ for an input LSB near 1.2 ps. A SystemVerilog encoder, cosimulated in ngspice, m
 
 ## Status and results
 
-The converter converts at the typical corner on transistors. It is still too slow for the
-slow corners, where conversions are lost, and its gain flattens too little at fast_cold. The
-figures below are from the schematics (no layout exists yet), made with `signoff sim` on the
-benches in `benches/`, except where a development run is named.
+The converter converts at every corner with both amplifier stages drawn and extracted. Its
+first conversion after reset is one code off, the reset still ends too close to the next
+cycle at the slow corners, the gain expands too much at fast_cold, and offset and power are
+over their limits. The figures below are from `signoff run` on `signoff/zaptimeamp.toml`:
+both amplifier stages are simulated from their extracted layout (capacitance only), every
+other block from its schematic.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| Two-stage gain, +-10 ps | 20 to 60 | 33.1 to 35.4 | 29.2 to 29.7 | 42.2 to 45.7 | 37.3 to 47.6 | `ta_transfer` |
-| Gain against its 2 ps value | at most 20 % | 6.6 % | 1.6 % | 7.4 % | 26.6 % | `ta_transfer` |
-| Input LSB | 0.8 to 2.0 ps | 1.107 ps | 2.03 ps | 1.25 ps | 0.643 ps | `tdc_sweep` |
-| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 11 | 0, 0, 16 | 0, 0, 16 | `tdc_sweep` |
-| Conversions lost of 81 (own row) | 0 | 0 | 40 | 40 | 0 | `tdc_sweep` |
-| Power at 250 MS/s | at most 1.2 mW | 1.58 mW | | | | `tdc_sweep` |
-| Conversion / reset time | at most 3.5 ns at slow | 2.25 / 2.73 ns | bench fails, conversions lost | bench fails, conversions lost | 1.51 / 2.39 ns | `tdc_timing` |
-| Offset sigma, 30 samples | at most 3 ps | 3.09 ps | | | | `ta_offset` |
-| Jitter (estimate from .noise) | stretch | 179 fs | bench fails | bench fails | 141 fs | `ta_noise` |
+| Two-stage gain, 1 to 10 ps | 20 to 60 | 32.3 to 37.6 | 35.0 to 37.5 | 28.3 to 29.8 | 27.0 to 37.3 | `ta_transfer`, extracted |
+| Gain against its 2 ps value | at most 20 % | 16.2 % | 7.2 % | 5.3 % | 37.0 % | `ta_transfer`, extracted |
+| Input LSB | 0.8 to 2.0 ps | 1.15 ps | 2.79 ps | 1.925 ps | 0.875 ps | `tdc_sweep`, extracted |
+| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 1, 0, 16 | 5, 0, 10 | 1, 0, 11 | 0, 0, 16 | `tdc_sweep`, extracted |
+| Conversions lost of 81 (own row) | 0 | 0 | 0 | 0 | 0 | `tdc_sweep`, extracted |
+| Power at 250 MS/s | at most 1.2 mW at typ | 1.58 mW | 1.27 mW | 1.29 mW | 1.99 mW | `tdc_sweep`, extracted |
+| Conversion / end of rst, worst case | at most 3.5 ns at slow | 2.04 / 2.50 ns | bench fails (one case dropped); 3.26 / 3.93 ns | bench fails (one case dropped); 3.26 / 3.93 ns | 1.37 / 2.36 ns | `tdc_timing`, extracted |
+| Offset sigma, 30 samples | at most 3 ps | 4.29 ps | | | | `ta_offset`, extracted |
+| Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.75 to 5.31 / 0.80 to 1.81 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
+| Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 5.95 to 6.89 / -0.42 to -0.20 ps | | | | `stage2_gain` (`signoff/ta_stage2.toml`), extracted |
 
-At the slow corners every second conversion is lost, because conversion and reset take longer
-than the 4 ns cycle, so the sweep's codes there come from half of its points (a lost
-conversion leaves the previous code). The figures are from the CI run of `signoff run`
-(schematic). The last CI run took 25 minutes of wall time and 104 minutes of CPU on 8 cores.
+The first conversion after reset reads one code high at -10 ps (typical and slow_cold),
+because the inner nodes of the slow vernier stacks float and start from a different voltage
+after power-up than after a conversion. At slow_hot the codes at -10 to -6 ps are erratic.
+At the slow corners one `tdc_timing` case is dropped: rst ends about 60 ps before the next ref
+edge after the -50 ps case. `doc/design_notes.rst` has the corner table, the timeline, the
+gain over the corners, the offset's contributors, the layout, the crossings and every design
+failure met, and `doc/error_budget.rst` the split of the DNL and offset limits with what was
+measured against each. Every row of the specification that is not met, and every part not
+built, is listed in `signoff/pending` with its reason.
 
-The blocks at typical: ref to a 77 ps, stage 1 0.57 ns, stage 2 1.0 ns, a2/b2 to sample
-0.38 ns and sample to the end of rst 0.48 ns, with Tv1 45 ps, Tv2 170 ps, tau1 161 ps,
-tau2 539 ps and taps of 38.6 ps (development runs, schematic). `doc/design_notes.rst` has the
-timeline against its budget, the corner factors, the CPU time of each bench and every design
-failure met. Every row of the specification that is not met, and every part not built, is
-listed in `signoff/pending` with its reason.
+Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
+deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):
+
+| ta_stage1 (31.6 x 58.6 um, 1852 um2, 239 fF of wiring) | ta_stage2 (31.7 x 54.6 um, 1730 um2, 234 fF of wiring) |
+|---|---|
+| ![ta_stage1](doc/layout_ta_stage1.png) | ![ta_stage2](doc/layout_ta_stage2.png) |
 
 ## Using it
 
@@ -56,12 +64,13 @@ Two commands on a fresh machine, from the repository root:
 | Run the whole converter at typical, with its results | `make typ` |
 | Pass the tests | `make test` |
 
-`make typ` runs the `tdc_sweep` bench (81 conversions from -10 to +10 ps, about 22 minutes of
-one core) through the sign-off command and prints its figures against the specification.
+`make typ` draws both amplifier stages (`make layout`) and runs the `tdc_sweep` bench (81
+conversions from -10 to +10 ps, about 20 minutes of one core) through the sign-off command,
+with the stages extracted, and prints its figures against the specification.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice
-with the IHP kit, Verilator, Yosys and tclsh with tcllib. CI (`.ci/run`) builds the encoder
-library, runs `make test` and then `signoff run` on every configuration in `signoff/`. Only
+with the IHP kit, KLayout, Verilator, Yosys and tclsh with tcllib. CI (`.ci/run`) builds the encoder
+library and both layouts, runs `make test` and then `signoff run` on every configuration in `signoff/`. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -70,9 +79,10 @@ on the pending list.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top `zaptimeamp` |
+| layout/ | the KLayout script that draws both amplifier stages |
 | rtl/ | the encoder and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, their shared converter and amplifier benches, and the generator of their PWL sources |
+| benches/ | ngspice decks, their shared converter and amplifier benches, the generator of their PWL sources, and the crossings configuration (`make crossings`, outside CI) |
 | scripts/ | Tcl measurements that the benches run after ngspice |
 | tests/ | tcltest tests, run by `tests/all.tcl` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the review table |
+| signoff/ | the sign-off configurations (the converter, and each drawn stage), the locked limits and the pending list |
+| doc/ | design notes, error budget, review table and layout plots |

@@ -1,4 +1,4 @@
-* ta_stage1: vernier time amplifier stage, Tv about 49 ps, tau about 190 ps
+* ta_stage1: vernier time amplifier stage, gain about 4.9 at typical as drawn
 .subckt ta_stage1 a b rst a1 b1 over1 under1 vdd vss
 
 * local rst buffer

@@ -1,4 +1,4 @@
-* ta_stage2: vernier time amplifier stage, Tv about 128 ps, tau about 390 ps
+* ta_stage2: vernier time amplifier stage, gain about 6.6 at typical as drawn
 .subckt ta_stage2 a1 b1 rst a2 b2 over2 under2 vdd vss
 
 * local rst buffer

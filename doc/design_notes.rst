@@ -56,7 +56,7 @@ From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (extracted stages):
      - 1.99 mW
    * - conversion / end of rst, worst case (``tdc_timing``)
      - 2.04 / 2.50 ns
-     - bench fails, 3.26 / 3.93 ns where cases convert
+     - bench fails, 3.24 / 3.93 ns where cases convert
      - bench fails, 3.26 / 3.93 ns where cases convert
      - 1.37 / 2.36 ns
    * - Ttap (delay line alone, development run, schematic)
@@ -81,14 +81,13 @@ same run gave 0.096, 0.84, 1.26, 0.39, 0.33 and 0.37 ns.
 Gain over the corners
 ---------------------
 
-The LSB is Ttap / G,
-and Ttap follows the gates (0.65 of typical at fast_cold, 1.58 at slow_hot, 1.51 at
+The LSB is Ttap / G, and Ttap follows the gates (0.65 of typical at fast_cold, 1.58 at slow_hot, 1.51 at
 slow_cold). With the window of 0.8 to 2.0 ps the gain must be about the same at fast_cold and
 slow_hot (G(fast_cold) / G(slow_hot) at most 1.03) and may fall by no more than about 4 % at
 slow_cold. The first stages did the opposite: the long-channel slow vernier devices (0.7 um by
 0.5 um and 0.5 um by 1.3 um) grew by 1.75 at slow_hot and shrank to 0.62 at fast_cold, while
 the stage-1 tau grew by only 1.59 and 1.21 (slow_hot, slow_cold), so G was 29 at slow_hot and
-37 at fast_cold, and the CI sweep gave 2.03 and 0.643 ps. We measured the offset and gain of
+37 at fast_cold, and the first landing's CI sweep gave 2.03 and 0.643 ps. We measured the offset Tv and the gain of
 each stage at the four corners on the amplifier's development bench (input pair and both
 stages, Tin = -10 to 10 ps) for these choices of the slow device and the latch:
 
@@ -198,7 +197,7 @@ offsets to 0.8 to 1.8 ps (stage 1) and -0.2 to -0.4 ps (stage 2) at the four cor
 (about 5 fF on x and 1.4 to 2.7 fF on each stack node) slows the slow buffer more than the
 fast one, so the drawn stages had a larger Tv than the schematic. Larger MIMs first restored
 the gain, but they made both stages too slow to decide inside the cycle at slow_hot. The
-stage-2 stack is now four units and both MIMs are smaller (3.6 um in stage 2 and 4.0 um in stage 1).
+stage-2 stack is now three units and both MIMs are smaller (3.6 um in stage 2 and 4.0 um in stage 1).
 
 **Gain decks and the first conversion.** A conversion that starts from the power-up state
 came out about 36 ps shorter at the stage-2 output than one that follows a conversion and a
@@ -213,8 +212,11 @@ Crossings
 the specification's ranges through ``benches/crossings/crossings.toml`` (outside CI): slow and
 cold at high supply (ss, 1.32 V, -40 C), fast and hot at low supply (ff, 1.08 V, 105 C), and
 passives against transistors (ff, 1.32 V, -40 C with worst-case passives; ss, 1.08 V at 105 C
-and at -40 C with best-case passives). It was run once, on the cells of the first landing
-(schematic stages), and not again on the present cells.
+and at -40 C with best-case passives). On the present cells, with the stages extracted, it was
+run for ``ta_transfer`` and ``tdc_timing`` (``make crossings CROSSING_BENCHES="ta_transfer
+tdc_timing"``); ``tdc_sweep`` was run at the crossings only on the cells of the first landing
+(schematic stages), where it gave an LSB of 1.089 and 1.232 ps with monotonic codes at
+slow_cold_high and fast_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -226,34 +228,31 @@ and at -40 C with best-case passives). It was run once, on the cells of the firs
      - slow_hot_bcs
      - slow_cold_bcs
    * - gain (20 to 60)
-     - 32.4 to 35.8
-     - 30.3 to 31.5
-     - 42.9 to 54.6
-     - 24.9 to 25.2
-     - 36.5 to 38.9
+     - 38.1 to 48.0
+     - 26.7 to 30.1
+     - 31.3 to 45.5
+     - 29.7 to 31.7
+     - 23.7 to 24.7
    * - gain_error_pct (at most 20)
-     - 10.3
-     - 3.5
-     - 27.1, missed
-     - 1.3
-     - 6.4
-   * - lsb (0.8 to 2.0 ps)
-     - 1.089
-     - 1.232
-     - not run
-     - not run
-     - not run
+     - 25.4, missed
+     - 11.9
+     - 44.0, missed
+     - 6.0
+     - 2.9
    * - conversion / reset (at most 3.5 ns)
-     - 2.01 / 2.52
-     - 2.53 / 3.02
-     - 1.57 / 2.39
+     - 2.02 / 2.49
+     - 2.11 / 2.56
+     - 1.40 / 2.36
      - bench fails
      - bench fails
 
-At slow_hot_bcs no case converted and at slow_cold_bcs two cases were missing, the same loss
-of conversions as at the locked slow corners then; fast_cold_wcs repeats the fast_cold
-flatness miss. No block stopped working at a crossing where it works at the locked corners,
-so no crossing became a row of its own; the misses are those of ``signoff/pending``.
+At slow_hot_bcs and slow_cold_bcs ``tdc_timing`` fails as it does at the locked slow corners
+(a case is dropped). fast_cold_wcs repeats the fast_cold flatness miss. slow_cold_high is a
+new miss: at 1.32 V and -40 C the slow corner's stages gain more at 10 ps than at 2 ps
+(25.4 %), the same expansion as at fast_cold with a smaller Tv2. None of these could become a
+row of the converter's configuration (its corners carry their own passives, and the expansion
+at fast_cold is already open), so all four stand in ``signoff/pending`` under crossing keys,
+with these figures.
 
 CPU time
 --------
@@ -295,8 +294,10 @@ CPU time), and of the stage decks run alone.
      - 10 s, 12 s
      - about 1 s
 
-The converter's sign-off run took 26 minutes of wall time on 8 cores; the four sweeps, of 18
-to 23 minutes each, set its length. The whole converter costs 3.2 to 4.1 s of CPU a
+CI (``.ci/run`` in a clean clone: the encoder library, both layouts, the tests, and
+``signoff run`` on the two stage configurations and the converter's, with its 30 offset
+samples and the vernier-swap fault) took 1594 s (26.6 minutes) of wall time on 8 cores. The
+four sweeps, of 18 to 23 minutes each, set its length. The whole converter costs 3.2 to 4.1 s of CPU a
 simulated ns against a target of 2 s. The delay line (about 500 MOS on two complementary
 chains a line and 34 flip-flop loads) is the largest part.
 
@@ -327,7 +328,7 @@ with a MIM capacitor on its inner node, so Tv tracked the capacitor and the larg
 slowed the reset. Both buffers are now the same two-gate buffer, and they differ only in the
 timed pull-down of the first gate, with equal output loads. The fast buffer has one 2 um by
 0.13 um nmos over a 2 um footer; the slow buffer has a stack of short-channel 1 um units (two
-and the footer in stage 1, five and the footer in stage 2), so that Tv follows the gates over
+and the footer in stage 1, three and the footer in stage 2), so that Tv follows the gates over
 the corners (see "Gain over the corners").
 
 **Completion gate on the common sag.** The skewed NAND2 switched at 0.51 V for one input and
@@ -338,7 +339,7 @@ the difference between the two nodes and not their common sag.
 **Stronger latch stacks killed the gain.** Wider latch input devices let the first node fall
 before the second input arrived, and G1 fell to 1.8. The gain of this latch comes from a slow
 pull-down of a large node, so its latency grows with tau. The latch node capacitors are now
-6.0 um by 6.0 um (stage 1) and 7.2 um by 7.2 um (stage 2), sized on the extracted layout.
+4.0 um by 4.0 um (stage 1) and 3.6 um by 3.6 um (stage 2), sized on the extracted layout.
 
 **Second rising edge after rst (L1).** The latch nodes were still low when rst ended, because
 the pull-down fought the reset pmos. Each latch now has a direct reset pmos and an nmos footer
@@ -403,8 +404,12 @@ edges are the inner nodes of the slow stacks: after power-up they sit at +0.18 V
 and +0.29 V (stage 2), after a conversion at -0.22 V and +0.09 V, because they float once
 the stack is off and each conversion's falling input couples them down. Their start voltage
 sets how much charge the stack must move, so it moves Tv. The fix is to define them during
-rst (a small nmos to vss on each, gated by rst, which needs rst at the slow buffer); it was
-not made in this landing. The erratic codes at -10 to -6 ps at slow_hot may share this cause
+rst: a small nmos to vss on each, gated by rst, which brings rst to the slow buffer. It was
+drawn and checked on a copy (both stages clean in DRC and matched in LVS), and on the first
+five conversions of ``tdc_sweep`` at typical (development run, extracted stages) the first
+conversion then read the same code as the next four. The clamped nodes also move Tv, so the
+codes shifted (3 at -10 ps instead of 0) and the stages need their capacitors sized again;
+that and the sign-off runs did not fit this landing, so the clamps are not in the cells. The erratic codes at -10 to -6 ps at slow_hot may share this cause
 and were not analysed further.
 
 **Input pair armed after its edge.** At slow_cold, with rst ending about 0.4 ns before

@@ -98,7 +98,7 @@ FAST = {
 }
 
 
-# slow buffer: the pull-down of x is a stack of short devices, two in stage 1 and five in stage 2
+# slow buffer: the pull-down of x is a stack of short devices, two in stage 1 and three in stage 2
 def slow(units):
     nodes = ['x'] + [f'x_s{index}' for index in range(1, units)] + ['x_mid']
     stack = {f'xx_n1{"abcde"[index]}': ('n', nodes[index], 'in', nodes[index + 1]) for index in range(units)}

@@ -10,7 +10,7 @@ COSIM_TOP  = rtl/tdc_encoder_cosim.v
 COSIM_DIR  = build/cosim
 COSIM_LIB  = $(COSIM_DIR)/tdc_encoder_cosim.so
 
-.PHONY: cosim lint test stimulus typ signoff crossings layout
+.PHONY: cosim lint test stimulus typ signoff crossings layout plots
 
 cosim: $(COSIM_LIB)
 
@@ -28,6 +28,7 @@ lint:
 	$(VERILATOR) --lint-only -Wall --top-module tdc_encoder $(RTL)
 	$(VERILATOR) --lint-only -Wall --top-module tdc_encoder_cosim $(COSIM_TOP) $(RTL)
 	$(YOSYS) -q -p "read_slang $(RTL); synth -top tdc_encoder; check -assert"
+	iverilog -g2012 -o /dev/null model/zaptimeamp_model.sv $(RTL)
 
 test: cosim
 	$(TCLSH) tests/all.tcl
@@ -66,3 +67,7 @@ crossings: cosim layout
 		'signoff sim $(CROSSINGS) $$0 --corner $$1 -j 1 --out build/crossings/$$0-$$1 \
 		> build/crossings/$$0-$$1.log 2>&1; true'
 	$(TCLSH) benches/crossings/table.tcl $(CROSSINGS) build/crossings | tee build/crossings/table.txt
+
+# datasheet curves (doc/*.png) from the last whole run of the converter's configuration
+plots:
+	$(TCLSH) scripts/plots.tcl build/signoff/zaptimeamp doc

@@ -528,3 +528,44 @@ reach into saturation can be self-consistent at a wrong offset. The fit keeps on
 consistent with their own Tv bound and takes the largest one whose rms error is within three
 times the lowest. Near a linear transfer (slow_hot) the fit is poorly conditioned, so the Tv
 and tau of the corner table above come from the measured latch input edges.
+
+Model and logic views
+~~~~~~~~~~~~~~~~~~~~~
+
+**Stage-2 inputs that fell at half period.** The first stage-2 table run drove a1 and b1
+from plain inverters, which fell again 2 ns after their rising edge, while stage 1 holds its
+outputs until rst. The latches then lost their state before the flags were read, and no
+stage-2 flag was ever seen, even at +-330 ps. The stage-2 run now takes its inputs through
+the input pair, which holds them until rst, and then through a copy of stage 1's last two
+gates.
+
+**Edge times with five digits.** ngspice prints a measured time with six significant
+digits, so an absolute edge time 100 ns into a run has a resolution of 1 ps, about one LSB at
+the amplifier output. The model decks print each edge from the start of its own window
+(0.01 ps resolution), and the script takes the differences.
+
+**The input pair compresses Tin.** Read at the stage-1 inputs, Tin comes out 13 to 15 %
+smaller than at the pins within +-15 ps (1.7 ps at 2 ps, 8.7 ps at 10 ps, typical), and
+about 2 ps smaller near 25 ps, while the stage inputs at +-80 ps are not compressed. The
+first model keyed the stage-1 table on the stage inputs and added the pair as an offset
+only, so its gain was 26 % above the transistors'. The front-end table (input pair and
+stage 1) is now keyed on Tin at the pins, less the front end's input-referred offset.
+
+**First conversion in the model decks.** The first conversion after power-up starts from
+other internal levels than every later one (see the open first-conversion item above). Each
+model deck therefore converts once at Tin = 0 before its table points and drops that row.
+
+**Lone edge timed at the table's end.** The model first timed a lone edge like an input at
+its stage's flag limit, where the table's delay is that of a nearly metastable latch (1.6 ns
+for stage 2 under the ideal law), so its code came one edge late and the next conversion was
+dropped. The encoder bench caught it (seven failed checks). A flagged conversion and a lone
+edge, which a latch decides from one input without regeneration, are now timed as a centred
+input.
+
+**Flip-flops that stop part-way.** When the data of a TSPC flip-flop in the delay line
+arrives within a few picoseconds of its clock, its second stage can stop near 0.55 V and its
+output near mid-rail, and the bit settles only once rst takes the line clock low. The
+quantizer run therefore reads the bits after rst, as the encoder does, with an undecided
+level read at half vdd, and reports the number of such conversions. The model's latency of
+the quantizer is taken from conversions at least a quarter of a tap from every threshold,
+because near a threshold the settling time has no bound.

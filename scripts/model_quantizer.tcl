@@ -1,0 +1,403 @@
+# Thresholds and latency of the delay line, measured through its flip-flops
+
+namespace eval quantizer {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck [file join $root benches model quantizer.sp]
+
+    # coarse grid and bisection, in ps of Tq
+    variable coarse_from -600.0
+    variable coarse_step 60.0
+    variable coarse_points 21
+    variable rounds 7
+    variable resolution 0.5
+
+    # latency only from conversions at least this far from every threshold, in mean
+    # threshold spacings (taps)
+    variable aperture 0.25
+
+    # Cycle of the deck in ps. a2 and b2 sit symmetrically about the centre, rst follows the
+    # later of them by rst_after, and a2 and b2 fall again inside rst, as stage 2 clears.
+    variable first 500.0
+    variable period 3100.0
+    variable centre 400.0
+    variable rst_after 1500.0
+    variable rst_width 200.0
+    variable clear_after 30.0
+    variable ramp 62.5
+    variable hold_margin 100.0
+    variable settle_margin 150.0
+    variable read_margin 20.0
+    variable tq_limit 700.0
+
+    # a bit further beyond a rail than this fraction of vdd is garbage
+    variable overshoot 0.1
+
+    # measured Tq against the stimulus
+    variable tq_tolerance 2.0
+
+    variable bits 15
+}
+
+# stimulus
+
+proc quantizer::format_ps {value} {
+    return [format %.5fp $value]
+}
+
+# PWL points of one source that sits at vdd, falls at each time of falls and rises at each of rises
+proc quantizer::pwl_points {falls rises} {
+    variable ramp
+    set points [list 0 {{vdd}}]
+    foreach fall $falls rise $rises {
+        lappend points [format_ps [expr {$fall - $ramp / 2}]] {{vdd}} \
+            [format_ps [expr {$fall + $ramp / 2}]] 0 \
+            [format_ps [expr {$rise - $ramp / 2}]] 0 \
+            [format_ps [expr {$rise + $ramp / 2}]] {{vdd}}
+    }
+    return $points
+}
+
+proc quantizer::pwl_source {name node points} {
+    set lines [list "$name $node 0 pwl("]
+    foreach {time level} $points {
+        lappend lines "+ $time $level"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# Sources for one run, a list of Tq in ps, one conversion each. rst is high from the start
+# until shortly before the first cycle, so the run starts from cleared taps and armed clocks.
+proc quantizer::stimulus {tqs} {
+    variable first
+    variable period
+    variable centre
+    variable rst_after
+    variable rst_width
+    variable clear_after
+    variable ramp
+    variable read_margin
+    variable hold_margin
+    variable tq_limit
+
+    set a2_falls {}
+    set b2_falls {}
+    set rises {}
+    set rst_points [list 0 {{vdd}} [format_ps [expr {$first - 250.0 - $ramp / 2}]] {{vdd}} \
+        [format_ps [expr {$first - 250.0 + $ramp / 2}]] 0]
+    set index 0
+    foreach tq $tqs {
+        if {![string is double -strict $tq] || abs($tq) > $tq_limit} {
+            error "Tq '$tq' is not a number within +-$tq_limit ps"
+        }
+        set start [expr {$first + $index * $period}]
+        lappend a2_falls [expr {$start + $centre - $tq / 2.0}]
+        lappend b2_falls [expr {$start + $centre + $tq / 2.0}]
+        set rst_at [expr {$start + $centre + abs($tq) / 2.0 + $rst_after}]
+        lappend rises [expr {$rst_at + $clear_after}]
+        lappend rst_points [format_ps [expr {$rst_at - $ramp / 2}]] 0 \
+            [format_ps [expr {$rst_at + $ramp / 2}]] {{vdd}} \
+            [format_ps [expr {$rst_at + $rst_width - $ramp / 2}]] {{vdd}} \
+            [format_ps [expr {$rst_at + $rst_width + $ramp / 2}]] 0
+        incr index
+    }
+    set stop [expr {$first + $index * $period}]
+
+    set lines [list "* quantizer sources, [llength $tqs] conversions"]
+    lappend lines ".csparam conversions = $index"
+    foreach {name value} [list first $first period $period hold_margin $hold_margin \
+            read_margin $read_margin stop $stop] {
+        lappend lines ".csparam $name = [format %.6g [expr {$value * 1e-12}]]"
+    }
+    lappend lines [pwl_source va2 a2_src [pwl_points $a2_falls $rises]]
+    lappend lines [pwl_source vb2 b2_src [pwl_points $b2_falls $rises]]
+    lappend lines [pwl_source vrst rst_src $rst_points]
+    return [join $lines \n]\n
+}
+
+# deck output
+
+proc quantizer::number {value line} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "not a number '$value' in: $line"
+    }
+    return [expr {double($value)}]
+}
+
+# Reads the quantizer_edges and quantizer_conversion lines of a run of count conversions.
+# Returns one list a conversion: measured Tq, the a2, b2, sample, rst and settle times (ps
+# from the cycle start), the numbers of bits that moved before rst and that resolved late,
+# and the 15 bits read after rst (therm1 first).
+proc quantizer::parse {text count} {
+    variable bits
+    variable overshoot
+    variable period
+
+    set edges [dict create]
+    set conversions [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set tag [lindex $words 0]
+        if {$tag eq "quantizer_edges"} {
+            set fields 7
+            set table edges
+        } elseif {$tag eq "quantizer_conversion"} {
+            set fields [expr {9 + $bits}]
+            set table conversions
+        } else {
+            continue
+        }
+        if {[llength $words] != $fields + 1} {
+            error "expected $fields fields after $tag: $line"
+        }
+        set index [lindex $words 1]
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "conversion '$index' out of 0 to [expr {$count - 1}]: $line"
+        }
+        if {[dict exists [set $table] $index]} {
+            error "conversion $index printed twice: $line"
+        }
+        dict set $table $index [lmap value [lrange $words 2 end] {number $value $line}]
+    }
+
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $edges $index] || ![dict exists $conversions $index]} {
+            error "conversion $index missing from the deck output"
+        }
+        foreach name {a2 b2 ckp ckn sample rst} value [dict get $edges $index] {
+            if {$value != 1} {
+                error "conversion $index: [format %g $value] rising edges of $name in its cycle, 1 expected"
+            }
+        }
+        set values [dict get $conversions $index]
+        lassign $values tq a2 b2 sample rst settle moved late
+        set levels [lrange $values 8 end]
+        if {$a2 <= 0 || $b2 <= 0 || $a2 >= $rst || $b2 >= $rst} {
+            error "conversion $index: a2 at $a2 ps or b2 at $b2 ps outside 0 to rst ($rst ps)"
+        }
+        if {abs($tq - ($b2 - $a2)) > 0.01} {
+            error "conversion $index: Tq $tq ps is not b2 - a2"
+        }
+        if {$sample <= 0 || $sample >= $rst} {
+            error "conversion $index: sample at $sample ps outside 0 to rst ($rst ps)"
+        }
+        if {$rst >= $period} {
+            error "conversion $index: rst at $rst ps outside its cycle"
+        }
+        if {$moved != round($moved) || $late != round($late) || $moved < 0 || $late < 0
+                || $moved + $late > $bits} {
+            error "conversion $index: $moved bits moved and $late resolved late"
+        }
+        if {$moved > 0 && ($settle <= 0 || $settle >= $rst)} {
+            error "conversion $index: outputs settled at $settle ps, not between 0 and rst ($rst ps)"
+        }
+        # An undecided bit is read at half vdd, as a gate reads it, and counted as late.
+        set read {}
+        set bit 0
+        foreach level $levels {
+            incr bit
+            if {$level < -$overshoot || $level > 1.0 + $overshoot} {
+                error "conversion $index: therm$bit at [format %.3f $level] of vdd"
+            }
+            lappend read [expr {$level > 0.5 ? 1 : 0}]
+        }
+        lappend result [list $tq $a2 $b2 $sample $rst $settle [expr {int($moved)}] \
+            [expr {int($late)}] $read]
+    }
+    return $result
+}
+
+# Observations from one run, one a Tq: nominal and measured Tq, the bits, the latency from
+# the later input edge to the last output settled before rst (ps, empty where none moved),
+# and the number of bits that resolved late. The first conversion of every run is the lead,
+# which must read all zeros, so every run starts from the history of an ascending sweep.
+proc quantizer::observe {conversions tqs} {
+    variable bits
+    variable tq_tolerance
+
+    if {[llength $conversions] != [llength $tqs] + 1} {
+        error "[llength $conversions] conversions for [llength $tqs] Tq values and the lead"
+    }
+    set previous [lindex $conversions 0 8]
+    if {$previous ne [lrepeat $bits 0]} {
+        error "lead conversion read [join $previous {}], all zeros expected"
+    }
+    set observations {}
+    foreach conversion [lrange $conversions 1 end] nominal $tqs {
+        lassign $conversion tq a2 b2 sample rst settle moved late read
+        if {abs($tq - $nominal) > $tq_tolerance} {
+            error "Tq measured $tq ps at a stimulus of $nominal ps"
+        }
+        set changed 0
+        foreach old $previous new $read {
+            incr changed [expr {$old != $new}]
+        }
+        if {$changed > $moved + $late} {
+            error "$changed bits changed at Tq = $nominal ps, but only $moved moved and $late resolved late"
+        }
+        set latency {}
+        if {$moved > 0} {
+            set latency [expr {$settle - max($a2, $b2)}]
+        }
+        lappend observations [list $nominal $tq $read $latency $late]
+        set previous $read
+    }
+    return $observations
+}
+
+# bisection
+
+proc quantizer::open_brackets {} {
+    variable bits
+    return [lrepeat $bits [list -Inf Inf]]
+}
+
+# A bracket holds the highest Tq read as 0 and the lowest read as 1. Every observation narrows
+# every bracket, and a 1 at or below a 0, or a 0 at or above a 1, means that the bit flips
+# more than once or backwards along Tq.
+proc quantizer::narrow {brackets observations} {
+    foreach observation $observations {
+        lassign $observation tq - read
+        set updated {}
+        set bit 0
+        foreach bracket $brackets value $read {
+            incr bit
+            lassign $bracket low high
+            if {$value == 1} {
+                if {$tq <= $low} {
+                    error "therm$bit reads 1 at Tq = $tq ps and 0 at $low ps"
+                }
+                set high [expr {min($high, $tq)}]
+            } else {
+                if {$tq >= $high} {
+                    error "therm$bit reads 0 at Tq = $tq ps and 1 at $high ps"
+                }
+                set low [expr {max($low, $tq)}]
+            }
+            lappend updated [list $low $high]
+        }
+        set brackets $updated
+    }
+    return $brackets
+}
+
+proc quantizer::coarse_grid {} {
+    variable coarse_from
+    variable coarse_step
+    variable coarse_points
+    set grid {}
+    for {set i 0} {$i < $coarse_points} {incr i} {
+        lappend grid [expr {$coarse_from + $i * $coarse_step}]
+    }
+    return $grid
+}
+
+# midpoints of the brackets still wider than the resolution, ascending, each once
+proc quantizer::probes {brackets} {
+    variable resolution
+    set middles {}
+    foreach bracket $brackets {
+        lassign $bracket low high
+        if {$high - $low > $resolution} {
+            lappend middles [expr {($low + $high) / 2.0}]
+        }
+    }
+    return [lsort -real -unique $middles]
+}
+
+# Runs the coarse sweep and the bisection rounds through simulate, a command that takes a
+# run name and an ascending list of Tq and returns their observations. Returns the
+# thresholds (ps, therm1 first), the worst latency (ps) and the number of conversions with
+# a bit that resolved late. The flip-flops remember their previous state, so Tq ascends
+# within every run and each threshold is the one of an ascending sweep.
+proc quantizer::search {simulate} {
+    variable rounds
+    variable rst_after
+    variable hold_margin
+    variable settle_margin
+    variable aperture
+
+    set observations [{*}$simulate coarse [coarse_grid]]
+    set brackets [narrow [open_brackets] $observations]
+    set bit 0
+    foreach bracket $brackets {
+        incr bit
+        lassign $bracket low high
+        if {$low == -Inf || $high == Inf} {
+            error "therm$bit is not bracketed by the coarse sweep ([expr {$low == -Inf ? 1 : 0}] throughout)"
+        }
+    }
+    set seen $observations
+
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set tqs [probes $brackets]
+        if {[llength $tqs] == 0} {
+            break
+        }
+        set observations [{*}$simulate round$round $tqs]
+        set brackets [narrow $brackets $observations]
+        lappend seen {*}$observations
+    }
+    if {[llength [probes $brackets]] > 0} {
+        error "brackets still open after $rounds rounds"
+    }
+
+    set thresholds [lmap bracket $brackets {expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2.0}}]
+
+    # A flip-flop whose data arrives close to its clock settles slowly, or only at rst, so
+    # the latency is taken over the conversions outside the aperture around every threshold.
+    set tap [expr {abs([lindex $thresholds end] - [lindex $thresholds 0]) / ([llength $thresholds] - 1)}]
+    set latencies {}
+    set late 0
+    foreach observation $seen {
+        lassign $observation tq - - latency late_bits
+        if {$late_bits > 0} {
+            incr late
+        }
+        if {$latency eq {}} {
+            continue
+        }
+        set distance [tcl::mathfunc::min {*}[lmap threshold $thresholds {expr {abs($tq - $threshold)}}]]
+        if {$distance >= $aperture * $tap} {
+            lappend latencies $latency
+        }
+    }
+    if {[llength $latencies] == 0} {
+        error "no conversion outside the aperture moved an output, so no latency"
+    }
+
+    # an output still moving near the hold point may have been cut off by it
+    set worst [tcl::mathfunc::max {*}$latencies]
+    set limit [expr {$rst_after - $hold_margin - $settle_margin}]
+    if {$worst > $limit} {
+        error "latency $worst ps is within $settle_margin ps of the hold point before rst"
+    }
+    return [dict create thresholds $thresholds delay_ps $worst late_conversions $late]
+}
+
+# ngspice
+
+# Runs one deck of conversions at tqs in its own folder under folder, with the lead first.
+proc quantizer::simulate {folder name tqs} {
+    variable deck
+    variable coarse_from
+    set run [file join $folder $name]
+    file delete -force $run
+    spice::init $run
+    lassign [spice::corner_files] header netlist
+    set channel [open [file join $run corner.spice] w]
+    puts $channel "* corner models and cells\n.include $header\n.include $netlist"
+    close $channel
+    set channel [open [file join $run stimulus.spice] w]
+    puts -nonewline $channel [stimulus [concat [list $coarse_from] $tqs]]
+    close $channel
+    file copy $deck [file join $run quantizer.sp]
+    set text [spice::run $run quantizer.sp]
+    return [observe [parse $text [expr {[llength $tqs] + 1}]] $tqs]
+}
+
+proc quantizer::measure {folder} {
+    return [search [list quantizer::simulate $folder]]
+}

@@ -71,7 +71,8 @@ conversions from -10 to +10 ps, about 20 minutes of one core) through the sign-o
 with the stages extracted, and prints its figures against the specification.
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice
-with the IHP kit, KLayout, Verilator, Yosys and tclsh with tcllib. CI (`.ci/run`) builds the encoder
+with the IHP kit, KLayout, Verilator, Yosys, Icarus Verilog, the OpenROAD flow scripts
+(`$FLOW_HOME`) and tclsh with tcllib; `make plots` also needs gnuplot. CI (`.ci/run`) builds the encoder
 library and both layouts, runs `make test` and then `signoff run` on every configuration in `signoff/`. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -83,8 +84,10 @@ on the pending list.
 | cells/ | one hand-written SPICE subcircuit a block, and the top `zaptimeamp` |
 | layout/ | the KLayout script that draws both amplifier stages |
 | rtl/ | the encoder and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, their shared converter and amplifier benches, the generator of their PWL sources, and the crossings configuration (`make crossings`, outside CI) |
-| scripts/ | Tcl measurements that the benches run after ngspice |
+| model/ | the timed real-number model of the converter, with the encoder inside |
+| flow/ | the encoder's timing constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, their shared converter and amplifier benches, the generator of their PWL sources, the model bench's decks and code-density testbench (`benches/model/`), the encoder's testbench and reset test (`benches/encoder/`), and the crossings configuration (`make crossings`, outside CI) |
+| scripts/ | Tcl measurements that the benches run after ngspice, the model bench, the logic benches' runner, the encoder's flow script and the datasheet's plots (`make plots`) |
 | tests/ | tcltest tests, run by `tests/all.tcl` |
 | signoff/ | the sign-off configurations (the converter, and each drawn stage), the locked limits and the pending list |
-| doc/ | design notes, error budget, review table and layout plots |
+| doc/ | datasheet, design notes, error budget, review table, and the datasheet's curves and layout plots |

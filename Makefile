@@ -10,7 +10,7 @@ COSIM_TOP  = rtl/tdc_encoder_cosim.v
 COSIM_DIR  = build/cosim
 COSIM_LIB  = $(COSIM_DIR)/tdc_encoder_cosim.so
 
-.PHONY: cosim lint test stimulus typ signoff crossings layout plots
+.PHONY: cosim lint test stimulus typ signoff crossings layout plots results
 
 cosim: $(COSIM_LIB)
 
@@ -68,6 +68,13 @@ crossings: cosim layout
 		> build/crossings/$$0-$$1.log 2>&1; true'
 	$(TCLSH) benches/crossings/table.tcl $(CROSSINGS) build/crossings | tee build/crossings/table.txt
 
-# datasheet curves (doc/*.png) from the last whole run of the converter's configuration
+# datasheet curves (doc/*.png) and results table (doc/results.rst) from the last whole
+# run of the converter's configuration (make signoff)
+RUN = build/signoff/zaptimeamp
+
 plots:
-	$(TCLSH) scripts/plots.tcl build/signoff/zaptimeamp doc
+	$(TCLSH) scripts/plots.tcl $(RUN) doc
+
+results:
+	$(TCLSH) scripts/results_table.tcl $(RUN) > doc/results.rst.new
+	mv doc/results.rst.new doc/results.rst

@@ -254,6 +254,53 @@ row of the converter's configuration (its corners carry their own passives, and 
 at fast_cold is already open), so all four stand in ``signoff/pending`` under crossing keys,
 with these figures.
 
+Model
+-----
+
+The ``model`` bench (``signoff run`` of the converter's configuration, stages extracted)
+measures at each corner the front end's table (input pair and stage 1, against Tin at the
+pins), stage 2's own table and the quantizer's 15 thresholds through its flip-flops, writes
+``model_params.txt`` and runs the model's code density in Icarus. Its thresholds, at the
+amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - therm1 to therm8
+     - therm9 to therm15
+     - quantizer delay
+   * - typ
+     - -291.3 -251.5 -212.1 -172.3 -133.4 -93.5 -56.0 -16.2
+     - 24.1 64.5 101.5 140.9 179.3 218.7 257.6
+     - 399 ps
+   * - slow_hot
+     - -458.2 -395.4 -334.0 -271.2 -210.2 -146.5 -87.4 -24.1
+     - 39.1 102.4 160.5 223.4 283.4 345.2 407.1
+     - 582 ps
+   * - slow_cold
+     - -439.9 -378.0 -319.0 -257.1 -197.6 -136.6 -79.5 -16.2
+     - 38.7 102.4 157.3 219.1 276.8 337.7 396.8
+     - 612 ps
+   * - fast_cold
+     - -192.0 -165.7 -139.5 -112.7 -87.0 -60.2 -34.9 -9.1
+     - 13.8 39.6 64.9 91.2 116.5 142.7 169.0
+     - 259 ps
+
+The model's DNL is 0.118, 0.145, 0.141 and 0.143 LSB (typ, slow_hot, slow_cold, fast_cold),
+each with a three-sigma estimate error of 0.035 to 0.036 LSB from 131072 samples, and its
+gain is 4.3, 3.1, 9.5 and 7.1 % above the two-stage transistor run, worst at 2 ps. At the
+slow corners stage 1 never flags within the front end's +-80 ps, so its flag limit is put at
++-160 ps and stage 2 flags the range there (at 201 ps of stage-1 output).
+
+With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
+line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about
++15 ps and those of therm13 and therm15 by 2 to 6 ps at typical (``signoff sim`` on a patched
+copy), and the model's DNL reads 0.41, 0.49, 0.40 and 0.45 LSB. The tap's weak
+cross-coupling to the other chain pulls its r node up with the other chain's f edge, which
+holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and escapes
+``model_dnl``. It is kept as a listed escape.
+
 CPU time
 --------
 
@@ -293,13 +340,28 @@ CPU time), and of the stage decks run alone.
      - typ
      - 10 s, 12 s
      - about 1 s
+   * - ``model`` (front end 121 ns, stage 2 121 ns, quantizer about 130 conversions of 3.1 ns,
+       then 131072 model conversions in Icarus)
+     - the same four
+     - 8.8 min at typical run alone (quantizer 6.5 min), 12 to 13 min in CI
+     - about 1 s (delay line alone), 1.1 to 1.6 s (front end)
+   * - ``encoder_bench``, ``encoder_reset``, ``encoder_flow``
+     - none (logic)
+     - 1.3 s, 0.6 s, about 1 min (2 cores)
+     -
 
-CI (``.ci/run`` in a clean clone: the encoder library, both layouts, the tests, and
+CI (``.ci/run`` in a clean clone: the encoder library, both layouts, lint, the tests, and
 ``signoff run`` on the two stage configurations and the converter's, with its 30 offset
-samples and the vernier-swap fault) took 1594 s (26.6 minutes) of wall time on 8 cores. The
-four sweeps, of 18 to 23 minutes each, set its length. The whole converter costs 3.2 to 4.1 s of CPU a
-simulated ns against a target of 2 s. The delay line (about 500 MOS on two complementary
-chains a line and 34 flip-flop loads) is the largest part.
+samples, the model bench, the logic benches and three faults) took 3299 s (55 minutes) of
+wall time on 8 cores, against 1594 s before the model was added. The converter's rows took
+1737 s, set by the four sweeps of 18 to 23 minutes each, and its faults 1518 s, because the
+sign-off command runs a fault's row two corners at a time and the half-width tap fault runs
+the model bench (12 to 13 minutes a corner in CI) at all four. The quantizer's bisection is
+most of the model bench: about 130 conversions of the delay line at 3 s each. Looser solver
+settings (reltol 1e-3, six rounds to 1 ps) cut it to 4.2 minutes at typical but moved the
+thresholds by up to 5.4 ps (five of them by more than 3 ps), so they were not taken. The whole converter costs 3.2 to 4.1 s of
+CPU a simulated ns against a target of 2 s. The delay line (about 500 MOS on two
+complementary chains a line and 34 flip-flop loads) is the largest part.
 
 Step halving
 ------------

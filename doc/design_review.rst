@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it by hand. A second reading of the plan added three cases (S1 to S3), a
-review of the first landing, read netlist by netlist and run at typical, added L1 to L8, and
-the corner, mismatch and layout work added C1 to C6.
+review of the first landing, read netlist by netlist and run at typical, added L1 to L8, the
+corner, mismatch and layout work added C1 to C6, and the model and logic views added V1 to V4.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -54,7 +54,8 @@ not built, and the part is listed in ``signoff/pending``.
        slow) and the next clk edge.
      - serious
      - Raw bits registered first, ones counted in the next cycle, flow input delay 3.5 ns.
-     - Not covered yet: ``encoder_setup`` needs the encoder flow.
+     - Rows ``encoder_setup`` and ``encoder_hold`` (``encoder_flow``, slow and fast corners
+       with a 5 % derate) and ``encoder_bench``.
    * - R6
      - Inputs beyond range had no bound on conversion time: near Tout1 = Tv2 a stage-2
        latch stalls.
@@ -74,8 +75,11 @@ not built, and the part is listed in ``signoff/pending``.
      - A planted tap inverter at twice the width gave a DNL of only 0.45 to 0.55 LSB, under
        the limit, so the fault escaped.
      - serious
-     - The planted tap is at half width (+0.7 to +0.8 LSB).
-     - Not covered yet: the fault needs the model and its ``model_dnl`` bench.
+     - The planted tap is at half width. Measured on the model bench it reads only 0.40 to
+       0.49 LSB over the four corners, because the tap's weak cross-coupling to the other
+       chain holds its threshold shift to about 15 ps, so the fault still escapes.
+     - Fault ``half_width_tap`` run on row ``model_dnl`` in every ``signoff run``; listed in
+       ``signoff/pending`` as an escape.
    * - R9
      - A global 0.25 ps step would take the sweep 22 to 43 minutes a corner.
      - serious
@@ -101,7 +105,8 @@ not built, and the part is listed in ``signoff/pending``.
      - rst_n released through a flip-flop on the falling clk edge; valid waits for the
        first conversion.
      - Start of every transistor bench; rows ``valid_after_reset`` and
-       ``valid_after_reset_early``. ``encoder_reset`` in Icarus is not built yet.
+       ``valid_after_reset_early``; row ``encoder_reset`` (Icarus, rst_n released in both
+       clk halves and after short pulses).
    * - S1
      - A flip-flop setup time of 30 ps widens the centre code to 2.6 taps (DNL near
        +1.6 LSB), yet the sweep rows and a model of equal tap delays still pass. Taps of
@@ -113,7 +118,8 @@ not built, and the part is listed in ``signoff/pending``.
        output, measured through the flip-flops.
      - Threshold run of the delay line (development bench, both sweep directions) in the
        design notes. The flip-flops' history of 12 to 15 ps is open there. The model's
-       measured thresholds are not built yet.
+       thresholds are measured through the flip-flops at every corner (``model`` bench,
+       ascending Tq), and row ``model_dnl`` holds them.
    * - S2
      - rst ends while the slow stage-2 vernier buffers still hold latch inputs high, so a
        latch is released with one input high and fires false a2 and b2 edges.
@@ -247,3 +253,34 @@ not built, and the part is listed in ``signoff/pending``.
      - serious
      - Not fixed in this landing: each inner node needs a small rst-gated nmos to vss.
      - Rows ``monotonic_typ`` and ``monotonic`` (``tdc_sweep``), open in ``signoff/pending``.
+   * - V1
+     - The model's front end was first the stage-1 table on the stage inputs with the pair
+       as an offset, but the input pair passes only 85 to 87 % of Tin within +-15 ps, so the
+       model's gain was 26 % above the transistors' at typical.
+     - serious
+     - The front-end table (input pair and stage 1) is keyed on Tin at the pins, less its
+       input-referred offset.
+     - Row ``model_gain`` at every corner (``model``).
+   * - V2
+     - The model timed a lone edge like an input at its stage's flag limit, where the table
+       holds a nearly metastable latch's delay, so its code came one edge late and the next
+       conversion was dropped.
+     - serious
+     - Flagged conversions and lone edges are timed as a centred input, as a latch decided
+       from one side.
+     - Missing-edge cases of ``encoder_bench``.
+   * - V3
+     - Edge times printed with six significant digits lose resolution late in a run (1 ps
+       at 100 ns), enough to move a table point by one output LSB.
+     - minor
+     - The model decks print each edge from the start of its own window.
+     - ``model`` bench decks; reading tested in ``tests/model_bench.test``.
+   * - V4
+     - A delay-line flip-flop whose data arrives within a few picoseconds of its clock can
+       stop near mid-rail and settle only after rst, so a bit read before rst can differ from
+       the bit the encoder registers.
+     - minor
+     - The quantizer run reads the bits after rst, as the encoder does, counts such
+       conversions, and takes the latency only from conversions a quarter tap or more from
+       every threshold.
+     - ``model`` bench (quantizer run); ``tests/model_quantizer.test``.

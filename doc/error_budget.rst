@@ -50,7 +50,7 @@ DNL
    * - Total
      - 0.60 LSB
      -
-     - 0.46 to 0.62 LSB from the terms above, without tap mismatch; the code-density figure waits for the model
+     - 0.46 to 0.62 LSB from the terms above, without tap mismatch; the model's code density reads 0.118 to 0.145 LSB (without the flip-flop history)
 
 Offset
 ------
@@ -104,4 +104,5 @@ limit and open (design notes, "Offset").
 
 Two figures are over their budget: the flip-flop history (0.31 to 0.39 LSB against 0.05) and
 the offset (4.29 ps against 3 ps). The DNL limit itself is held by the model's code-density
-run, which is not built yet.
+run (``model`` bench, extracted stages): 0.118 to 0.145 LSB over the four corners. The model
+takes its thresholds from a rising sweep, so the flip-flop history is not in that figure.

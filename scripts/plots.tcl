@@ -69,9 +69,10 @@ foreach corner $corners {
 }
 
 proc series {files style} {
+    set colours {typ #202020 slow_hot #d62728 slow_cold #1f77b4 fast_cold #ff7f0e}
     set parts {}
     foreach corner $::corners {
-        lappend parts "'[dict get $files $corner]' $style title '[string map {_ { }} $corner]'"
+        lappend parts "'[dict get $files $corner]' $style lc rgb '[dict get $colours $corner]' title '[string map {_ { }} $corner]'"
     }
     return [join $parts ", "]
 }

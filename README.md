@@ -18,8 +18,10 @@ for an input LSB near 1.2 ps. A SystemVerilog encoder, cosimulated in ngspice, m
 
 ## Status and results
 
-The converter converts at every corner with both amplifier stages drawn and extracted. Its
-first conversion after reset is one code off, the reset still ends too close to the next
+The converter converts at every corner with both amplifier stages drawn and extracted, its
+real-number model agrees with the transistors, and the encoder passes its testbench, reset
+test and the stock flow. The datasheet (`doc/datasheet.rst`) has the ports, timing, results
+and curves. The converter's first conversion after reset is one code off, the reset still ends too close to the next
 cycle at the slow corners, the gain expands too much at fast_cold, and offset and power are
 over their limits. The figures below are from `signoff run` on `signoff/zaptimeamp.toml`:
 both amplifier stages are simulated from their extracted layout (capacitance only), every
@@ -37,6 +39,10 @@ other block from its schematic.
 | Offset sigma, 30 samples | at most 3 ps | 4.29 ps | | | | `ta_offset`, extracted |
 | Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.75 to 5.31 / 0.80 to 1.81 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
 | Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 5.95 to 6.89 / -0.42 to -0.20 ps | | | | `stage2_gain` (`signoff/ta_stage2.toml`), extracted |
+| Model DNL, code density | at most 0.6 LSB | 0.118 LSB | 0.145 LSB | 0.141 LSB | 0.143 LSB | `model`, model from extracted-stage runs |
+| Model gain against the two-stage transistor run | within 10 % | 4.3 % | 3.1 % | 9.5 % | 7.1 % | `model`, model against extracted stages |
+| Encoder testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | `encoder_bench`, `encoder_reset`, Icarus |
+| Encoder flow: route violations, worst setup / hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 0.070 / 0.067 ns | | | | `encoder_flow`, routed netlist |
 
 The first conversion after reset reads one code high at -10 ps (typical and slow_cold),
 because the inner nodes of the slow vernier stacks float and start from a different voltage
@@ -45,10 +51,11 @@ At the slow corners one `tdc_timing` case is dropped: rst ends about 60 ps befor
 edge after the -50 ps case. `doc/design_notes.rst` has the corner table, the timeline, the
 gain over the corners, the offset's contributors, the layout, the crossings and every design
 failure met, and `doc/error_budget.rst` the split of the DNL and offset limits with what was
-measured against each. Every row of the specification that is not met, and every part not
-built, is listed in `signoff/pending` with its reason. The last CI run on a clean clone took
-27 minutes of wall time on 8 cores; it ended SIGNOFF PASS for both stage configurations and
-SIGNOFF OPEN for the converter.
+measured against each. Every row of the specification that is not met, and the planted fault that
+escapes (a line_p tap at half width moves the model's DNL only to 0.40 to 0.49 LSB), is listed
+in `signoff/pending` with its reason. The last CI run on a clean clone took
+55 minutes of wall time on 8 cores (the model bench and its fault added 29 minutes); it ended
+SIGNOFF PASS for both stage configurations and SIGNOFF OPEN for the converter.
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
 deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):

@@ -343,7 +343,7 @@ CPU time), and of the stage decks run alone.
    * - ``model`` (front end 121 ns, stage 2 121 ns, quantizer about 130 conversions of 3.1 ns,
        then 131072 model conversions in Icarus)
      - the same four
-     - 8.8 min at typical run alone (quantizer 6.5 min), 12 to 13 min in CI
+     - 8.8 min at typical run alone (quantizer 6.5 min), 10 to 13 min in CI
      - about 1 s (delay line alone), 1.1 to 1.6 s (front end)
    * - ``encoder_bench``, ``encoder_reset``, ``encoder_flow``
      - none (logic)
@@ -352,11 +352,12 @@ CPU time), and of the stage decks run alone.
 
 CI (``.ci/run`` in a clean clone: the encoder library, both layouts, lint, the tests, and
 ``signoff run`` on the two stage configurations and the converter's, with its 30 offset
-samples, the model bench, the logic benches and three faults) took 3299 s (55 minutes) of
-wall time on 8 cores, against 1594 s before the model was added. The converter's rows took
-1737 s, set by the four sweeps of 18 to 23 minutes each, and its faults 1518 s, because the
+samples, the model bench, the logic benches and three faults) took 2708 s (45 minutes) of
+wall time on 8 cores, against 1594 s before the model was added (a first run, with other
+simulations sharing the machine, took 3299 s). The converter's rows took 1492 s, set by the
+four sweeps of 18 to 23 minutes each, and its faults 1182 s, because the
 sign-off command runs a fault's row two corners at a time and the half-width tap fault runs
-the model bench (12 to 13 minutes a corner in CI) at all four. The quantizer's bisection is
+the model bench (10 to 13 minutes a corner in CI) at all four. The quantizer's bisection is
 most of the model bench: about 130 conversions of the delay line at 3 s each. Looser solver
 settings (reltol 1e-3, six rounds to 1 ps) cut it to 4.2 minutes at typical but moved the
 thresholds by up to 5.4 ps (five of them by more than 3 ps), so they were not taken. The whole converter costs 3.2 to 4.1 s of

@@ -54,7 +54,7 @@ failure met, and `doc/error_budget.rst` the split of the DNL and offset limits w
 measured against each. Every row of the specification that is not met, and the planted fault that
 escapes (a line_p tap at half width moves the model's DNL only to 0.40 to 0.49 LSB), is listed
 in `signoff/pending` with its reason. The last CI run on a clean clone took
-55 minutes of wall time on 8 cores (the model bench and its fault added 29 minutes); it ended
+45 minutes of wall time on 8 cores (the model bench and its fault added 19 minutes); it ended
 SIGNOFF PASS for both stage configurations and SIGNOFF OPEN for the converter.
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout

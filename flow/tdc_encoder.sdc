@@ -1,6 +1,7 @@
 # tdc_encoder constraints, one 250 MHz clock from the PLL
 
-source /opt/signoff/sdc.tcl
+# the sign-off command's port helpers, found by scripts/encoder_flow.tcl
+source $::env(SIGNOFF_SDC_TCL)
 
 # clock
 create_clock -name clk -period 4.0 [get_ports clk]

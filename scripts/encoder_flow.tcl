@@ -173,6 +173,17 @@ proc encoder_flow::main {} {
     } else {
         set work $root/build/flow
     }
+    # The SDC's port helpers ship with the sign-off command, so they are found from it.
+    set command [auto_execok signoff]
+    if {$command eq ""} {
+        error "the signoff command is not installed"
+    }
+    set helpers [file join [file dirname [file dirname [exec readlink -f [lindex $command 0]]]] sdc.tcl]
+    if {![file readable $helpers]} {
+        error "cannot read $helpers, the sign-off command's SDC helpers"
+    }
+    set ::env(SIGNOFF_SDC_TCL) $helpers
+
     set cores 2
     if {[info exists ::env(NUM_CORES)] && $::env(NUM_CORES) ne ""} {
         set cores $::env(NUM_CORES)

@@ -17,7 +17,7 @@ cfb fb 0 10f
 * rst driver, in place of reset_gen and sized as its last two stages
 rrst rst_src rst_in 1k
 xrst_p1 rst_mid rst_in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-xrst_n1 rst_mid rst_in 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xrst_n1 rst_mid rst_in 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 xrst_p2 rst rst_mid vdd vdd sg13_lv_pmos w=28u l=0.13u ng=1
 xrst_n2 rst rst_mid 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 

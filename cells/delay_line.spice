@@ -54,7 +54,7 @@ cw_l l vss 0.5f
 * Line clock: rises on the opposite input (oppn falling) or on the own time-out (last falling).
 * rst disarms it, and it re-arms only once both inputs are idle after rst, so a stage that
 * clears late cannot clock the flip-flops again.
-.subckt dl_clock oppn last ck gb rst vdd vss
+.subckt dl_clock oppn last ck gb arb rst vdd vss
 xpa1 ar rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ arm latch, logic only
 xpa2 arm arb ar vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series with xpa1
 xna1 arm rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms on rst, fast
@@ -66,8 +66,8 @@ xnb1 arb oppn bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ re-arms once both inputs
 xnb2 bn last vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnb1
 xnb3 arb arm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
 
-xpg1 g oppn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ rising clock edge, light load on oppn
-xpg2 g last vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ time-out edge, same as xpg1
+xpg1 g oppn vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 $ rising clock edge, light load on oppn, sets the thresholds with the launch
+xpg2 g last vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 $ time-out edge, same as xpg1
 xng1 g oppn gn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
 xng2 gn last vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ idle restore
 xpe1 gb g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ idle restore
@@ -120,8 +120,8 @@ xtn9 fn8 rn8 rn9 fn9 rsln vdd vss dl_tap
 xldn9 rn9 vdd vss dl_load
 
 * line clocks, the opposite input or the own time-out
-xckp b2n fp8 ckp gbp rst vdd vss dl_clock
-xckn a2n fn9 ckn gbn rst vdd vss dl_clock
+xckp b2n fp8 ckp gbp arbp rst vdd vss dl_clock
+xckn a2n fn9 ckn gbn arbn rst vdd vss dl_clock
 
 * line_p flip-flops, a reached tap reads 1
 xfp1 rp1 ckp therm9 vdd vss tspc_dff
@@ -177,14 +177,27 @@ cw_therm13 therm13 vss 2f
 cw_therm14 therm14 vss 2f
 cw_therm15 therm15 vss 2f
 
-* Sample rises once both line clocks have fired, and clocks the flag flip-flops too. rst
-* disarms both line clocks, which drops sample, and they stay disarmed until a2 and b2 are idle.
-xps1 ys gbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ stacked, the timed rising edge
-xps2 sample gbn ys vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ stacked, the timed rising edge
-xns1 sample gbp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample once a clock is disarmed
-xns2 sample gbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears sample once a clock is disarmed
-xfo over sample flag_over vdd vss tspc_dff
-xfu under sample flag_under vdd vss tspc_dff
+* Sample rises in one gate once each line has its clock condition, the opposite input or the
+* own time-out. The arm latches of both line clocks hold it low from rst until a2, b2 and the
+* line ends are idle, against the pmos stack while rst clears them.
+xps1 ys b2n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge, small load on b2n
+xps2 ys fp8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ time-out of line_p
+xps3 sample a2n ys vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge, small load on a2n
+xps4 sample fn9 ys vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ time-out of line_n
+xns1 sample arbp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ disarmed, overrides the pmos stack
+xns2 sample arbn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ disarmed, overrides the pmos stack
+xns3 sample b2n hb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds sample low while line_p has no clock
+xns4 hb fp8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xns3
+xns5 sample a2n ha vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds sample low while line_n has no clock
+xns6 ha fn9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xns5
+
+* flag clock, buffered so that the two flip-flops stay off sample
+xpf1 sfb sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small load on sample
+xnf1 sfb sample vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small load on sample
+xpf2 sfl sfb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ two flip-flop clocks
+xnf2 sfl sfb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ two flip-flop clocks
+xfo over sfl flag_over vdd vss tspc_dff
+xfu under sfl flag_under vdd vss tspc_dff
 cw_flag_over flag_over vss 2f
 cw_flag_under flag_under vss 2f
 cw_sample sample vss 2f

@@ -55,12 +55,12 @@ xnz1 z armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 xnz2 z sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 xpa1 ap p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic only
 xpa2 armed z ap vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic only
-xna1 armed p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ disarms quickly once the pulse starts
+xna1 armed p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms quickly once the pulse starts
 xna2 armed z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic only
 
 * Pulse latch. p rises on trn and falls once donen has fallen and trn is gone. It is also
 * held high while the first synchroniser stage is low.
-xpp1 p trn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ timed rising edge starts rst
+xpp1 p trn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 $ timed rising edge starts rst
 xpp2 p s1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds rst during rst_n, prompt start
 xpp3 p pb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ latch feedback
 xnp1 p trn np1 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, ends the pulse
@@ -68,8 +68,8 @@ xnp2 np1 s1 np2 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, ends the pulse
 xnp3 np2 pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, ends the pulse
 xpq1 pb p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ends the pulse
 xpq2 pb donen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ends the pulse
-xnq1 pb p nq vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, holds p once it has risen
-xnq2 nq donen vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, holds p once it has risen
+xnq1 pb p nq vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, holds p once it has risen
+xnq2 nq donen vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ stacked, holds p once it has risen
 
 * width delay, a gate delay so that the width tracks the corners
 xpw1 donen p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the rst width with the latch loop
@@ -77,8 +77,8 @@ xnw1 donen p vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1 $ sets the rst width with 
 cw_donen donen vss 1f
 
 * rst driver, about 60 gate inputs and 40 fF of wire
-xpr1 r1 p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ taper into the driver
-xnr1 r1 p vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ taper into the driver
+xpr1 r1 p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ taper into the driver, sets the end of rst
+xnr1 r1 p vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ taper into the driver, skewed to the start of rst
 xpr2 rst r1 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=1 $ final driver
 xnr2 rst r1 vss vss sg13_lv_nmos w=12u l=0.13u ng=1 $ final driver, fast end of rst
 cw_rst rst vss 2f

@@ -13,7 +13,7 @@ xb2_n b2 b2_src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 * rst driver, the last two stages of reset_gen
 xrst_p1 rst_mid rst_src vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-xrst_n1 rst_mid rst_src 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xrst_n1 rst_mid rst_src 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 xrst_p2 rst rst_mid vdd vdd sg13_lv_pmos w=28u l=0.13u ng=1
 xrst_n2 rst rst_mid 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 cw_rst_mid rst_mid 0 1f

@@ -55,8 +55,8 @@ cw_l l vss 0.5f
 * rst disarms it, and it re-arms only once both inputs are idle after rst, so a stage that
 * clears late cannot clock the flip-flops again.
 .subckt dl_clock oppn last ck gb arb rst vdd vss
-xpa1 ar rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ arm latch, logic only
-xpa2 arm arb ar vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series with xpa1
+xpa1 ar rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ re-arms promptly after rst
+xpa2 arm arb ar vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ series with xpa1
 xna1 arm rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms on rst, fast
 xna2 arm arb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
 xpb1 bp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
@@ -86,9 +86,9 @@ cw_ck ck vss 4f
 xpr0 rsn rst vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 $ drives both line buffers
 xnr0 rsn rst vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 $ drives both line buffers
 xprp rslp rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
-xnrp rslp rsn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
+xnrp rslp rsn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ releases the nine r clears of line_p soon after rst
 xprn rsln rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ same as xprp for line_n
-xnrn rsln rsn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ same as xprp for line_n
+xnrn rsln rsn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xnrp for line_n
 cw_rslp rslp vss 3f
 cw_rsln rsln vss 3f
 

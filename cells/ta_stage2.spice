@@ -1,11 +1,9 @@
-* ta_stage2: vernier time amplifier stage, gain about 6.6 at typical as drawn
+* ta_stage2: vernier time amplifier stage, gain about 6.8 at typical as drawn
 .subckt ta_stage2 a1 b1 rst a2 b2 over2 under2 vdd vss
 
 * local rst buffer
 xrb_p rstb rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ releases the stage, drives every reset device
 xrb_n rstb rst vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ clears the whole stage at once
-xrd_p rstd rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on rstb
-xrd_n rstd rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the gate outputs after the latches
 
 * vernier buffers, latch P sees a slow and b fast, latch N the reverse
 xslow_a a1 rstb pin1 vdd vss s2_slow
@@ -17,15 +15,15 @@ xslow_b b1 rstb nin2 vdd vss s2_slow
 xlatch_p pin1 pin2 pout1 pout2 rstb vdd vss s2_latch
 xlatch_n nin1 nin2 nout1 nout2 rstb vdd vss s2_latch
 
-* completion, the fast side on in2 of both gates
-xdone_p pout1 pout2 rstb rstd b2 vdd vss s2_done
-xdone_n nout2 nout1 rstb rstd a2 vdd vss s2_done
+* completion, the fast side on in2 of both gates, cleared by rst itself
+xdone_p pout1 pout2 rstb rst b2 vdd vss s2_done
+xdone_n nout2 nout1 rstb rst a2 vdd vss s2_done
 
 * flags on the slow sides, dummies on the fast sides
-xflag_over pout1 rstd over2 vdd vss s2_flag
-xflag_under nout2 rstd under2 vdd vss s2_flag
-xdummy_p pout2 rstd vdd vss s2_dummy
-xdummy_n nout1 rstd vdd vss s2_dummy
+xflag_over pout1 rst over2 vdd vss s2_flag
+xflag_under nout2 rst under2 vdd vss s2_flag
+xdummy_p pout2 rst vdd vss s2_dummy
+xdummy_n nout1 rst vdd vss s2_dummy
 .ends ta_stage2
 
 .subckt s2_fast in rstb out vdd vss
@@ -40,10 +38,12 @@ xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rs
 .subckt s2_slow in rstb out vdd vss
 xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
 xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
-xx_n1a x in x_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ timed falling edge, short-channel stack so Tv tracks the gates
-xx_n1b x_s1 in x_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ next unit of the weak stack
-xx_n1c x_s2 in x_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ next unit of the weak stack
+xx_n1a x in x_s1 vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ timed falling edge, short-channel stack so Tv tracks the gates, 1.05 um for Tv with the clamps
+xx_n1b x_s1 in x_s2 vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ next unit of the weak stack
+xx_n1c x_s2 in x_mid vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ next unit of the weak stack
 xx_n2 x_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ on before the edge, last unit of the weak stack
+xx_c1 x_s1 x vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak clamp, holds the floating stack node at vss while x is high, so every conversion starts alike
+xx_c2 x_s2 x vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same clamp
 xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
 xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
 .ends s2_slow
@@ -71,7 +71,7 @@ xz_p1 z in1 in2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ on once in1 is below in2, 0
 xz_p2 z in2 in1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ mirror of xz_p1
 xz_n1 z in2 z_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds z low while both inputs are high
 xz_n2 z_mid in1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ series with xz_n1
-xz_nr z rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ clears z on rst against the pmos pair, before the latch has recovered
+xz_nr z rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ clears z from rst itself, against the pmos pair until the latch has recovered
 xw_p1 w z vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on z
 xw_p2 w rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ forces the output low on rst
 xw_n1 w z w_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge

@@ -5,35 +5,35 @@ import pya
 
 # Device sizes (w, l), keyed by the schematic's instance path
 STAGE1 = {
-    'xrb_p': ('8u', '0.13u'), 'xrb_n': ('8u', '0.13u'), 'xrd_p': ('1u', '0.13u'), 'xrd_n': ('1u', '0.13u'),
-    'xslow_a/xx_p1': ('1u', '0.13u'), 'xslow_a/xx_p2': ('2u', '0.13u'), 'xslow_a/xx_n1a': ('1u', '0.13u'),
-    'xslow_a/xx_n1b': ('1u', '0.13u'), 'xslow_a/xx_n2': ('1u', '0.13u'), 'xslow_a/xo_p': ('2u', '0.13u'),
+    'xrb_p': ('8u', '0.13u'), 'xrb_n': ('8u', '0.13u'),
+    'xslow_a/xx_p1': ('1u', '0.13u'), 'xslow_a/xx_p2': ('2u', '0.13u'), 'xslow_a/xx_n1a': ('1.75u', '0.13u'),
+    'xslow_a/xx_n1b': ('1.75u', '0.13u'), 'xslow_a/xx_n2': ('1u', '0.13u'), 'xslow_a/xx_c1': ('0.3u', '0.5u'), 'xslow_a/xo_p': ('2u', '0.13u'),
     'xslow_a/xo_n': ('1u', '0.13u'),
     'xfast_b/xx_p1': ('1u', '0.13u'), 'xfast_b/xx_p2': ('2u', '0.13u'), 'xfast_b/xx_n1': ('2u', '0.13u'),
     'xfast_b/xx_n2': ('2u', '0.13u'), 'xfast_b/xo_p': ('2u', '0.13u'), 'xfast_b/xo_n': ('1u', '0.13u'),
     'xfast_a/xx_p1': ('1u', '0.13u'), 'xfast_a/xx_p2': ('2u', '0.13u'), 'xfast_a/xx_n1': ('2u', '0.13u'),
     'xfast_a/xx_n2': ('2u', '0.13u'), 'xfast_a/xo_p': ('2u', '0.13u'), 'xfast_a/xo_n': ('1u', '0.13u'),
-    'xslow_b/xx_p1': ('1u', '0.13u'), 'xslow_b/xx_p2': ('2u', '0.13u'), 'xslow_b/xx_n1a': ('1u', '0.13u'),
-    'xslow_b/xx_n1b': ('1u', '0.13u'), 'xslow_b/xx_n2': ('1u', '0.13u'), 'xslow_b/xo_p': ('2u', '0.13u'),
+    'xslow_b/xx_p1': ('1u', '0.13u'), 'xslow_b/xx_p2': ('2u', '0.13u'), 'xslow_b/xx_n1a': ('1.75u', '0.13u'),
+    'xslow_b/xx_n1b': ('1.75u', '0.13u'), 'xslow_b/xx_n2': ('1u', '0.13u'), 'xslow_b/xx_c1': ('0.3u', '0.5u'), 'xslow_b/xo_p': ('2u', '0.13u'),
     'xslow_b/xo_n': ('1u', '0.13u'),
-    'xlatch_p/xp1a': ('2u', '0.13u'), 'xlatch_p/xp1b': ('1u', '0.13u'), 'xlatch_p/xp1r': ('8u', '0.13u'),
+    'xlatch_p/xp1a': ('2u', '0.13u'), 'xlatch_p/xp1b': ('2u', '0.13u'), 'xlatch_p/xp1r': ('8u', '0.13u'),
     'xlatch_p/xn1a': ('2u', '0.13u'), 'xlatch_p/xn1b': ('1u', '0.13u'), 'xlatch_p/xn1f': ('4u', '0.13u'),
-    'xlatch_p/xp2a': ('2u', '0.13u'), 'xlatch_p/xp2b': ('1u', '0.13u'), 'xlatch_p/xp2r': ('8u', '0.13u'),
+    'xlatch_p/xp2a': ('2u', '0.13u'), 'xlatch_p/xp2b': ('2u', '0.13u'), 'xlatch_p/xp2r': ('8u', '0.13u'),
     'xlatch_p/xn2a': ('2u', '0.13u'), 'xlatch_p/xn2b': ('1u', '0.13u'), 'xlatch_p/xn2f': ('4u', '0.13u'),
     'xlatch_p/xc_o1_0': ('4.0u', '4.0u'), 'xlatch_p/xc_o2_0': ('4.0u', '4.0u'),
-    'xlatch_n/xp1a': ('2u', '0.13u'), 'xlatch_n/xp1b': ('1u', '0.13u'), 'xlatch_n/xp1r': ('8u', '0.13u'),
+    'xlatch_n/xp1a': ('2u', '0.13u'), 'xlatch_n/xp1b': ('2u', '0.13u'), 'xlatch_n/xp1r': ('8u', '0.13u'),
     'xlatch_n/xn1a': ('2u', '0.13u'), 'xlatch_n/xn1b': ('1u', '0.13u'), 'xlatch_n/xn1f': ('4u', '0.13u'),
-    'xlatch_n/xp2a': ('2u', '0.13u'), 'xlatch_n/xp2b': ('1u', '0.13u'), 'xlatch_n/xp2r': ('8u', '0.13u'),
+    'xlatch_n/xp2a': ('2u', '0.13u'), 'xlatch_n/xp2b': ('2u', '0.13u'), 'xlatch_n/xp2r': ('8u', '0.13u'),
     'xlatch_n/xn2a': ('2u', '0.13u'), 'xlatch_n/xn2b': ('1u', '0.13u'), 'xlatch_n/xn2f': ('4u', '0.13u'),
     'xlatch_n/xc_o1_0': ('4.0u', '4.0u'), 'xlatch_n/xc_o2_0': ('4.0u', '4.0u'),
-    'xdone_p/xz_p1': ('2u', '0.15u'), 'xdone_p/xz_p2': ('2u', '0.15u'), 'xdone_p/xz_n1': ('0.5u', '0.13u'),
-    'xdone_p/xz_n2': ('0.5u', '0.13u'), 'xdone_p/xz_nr': ('1.5u', '0.13u'), 'xdone_p/xw_p1': ('1u', '0.13u'),
-    'xdone_p/xw_p2': ('1u', '0.13u'), 'xdone_p/xw_n1': ('2u', '0.13u'), 'xdone_p/xw_n2': ('2u', '0.13u'),
-    'xdone_p/xy_p': ('4u', '0.13u'), 'xdone_p/xy_n': ('2u', '0.13u'),
-    'xdone_n/xz_p1': ('2u', '0.15u'), 'xdone_n/xz_p2': ('2u', '0.15u'), 'xdone_n/xz_n1': ('0.5u', '0.13u'),
-    'xdone_n/xz_n2': ('0.5u', '0.13u'), 'xdone_n/xz_nr': ('1.5u', '0.13u'), 'xdone_n/xw_p1': ('1u', '0.13u'),
-    'xdone_n/xw_p2': ('1u', '0.13u'), 'xdone_n/xw_n1': ('2u', '0.13u'), 'xdone_n/xw_n2': ('2u', '0.13u'),
-    'xdone_n/xy_p': ('4u', '0.13u'), 'xdone_n/xy_n': ('2u', '0.13u'),
+    'xdone_p/xz_p1': ('2u', '0.15u'), 'xdone_p/xz_p2': ('2u', '0.15u'), 'xdone_p/xz_n1': ('1u', '0.13u'),
+    'xdone_p/xz_n2': ('1u', '0.13u'), 'xdone_p/xz_nr': ('3u', '0.13u'), 'xdone_p/xw_p1': ('1u', '0.13u'),
+    'xdone_p/xw_p2': ('3u', '0.13u'), 'xdone_p/xw_n1': ('2u', '0.13u'), 'xdone_p/xw_n2': ('2u', '0.13u'),
+    'xdone_p/xy_p': ('4u', '0.13u'), 'xdone_p/xy_n': ('3u', '0.13u'),
+    'xdone_n/xz_p1': ('2u', '0.15u'), 'xdone_n/xz_p2': ('2u', '0.15u'), 'xdone_n/xz_n1': ('1u', '0.13u'),
+    'xdone_n/xz_n2': ('1u', '0.13u'), 'xdone_n/xz_nr': ('3u', '0.13u'), 'xdone_n/xw_p1': ('1u', '0.13u'),
+    'xdone_n/xw_p2': ('3u', '0.13u'), 'xdone_n/xw_n1': ('2u', '0.13u'), 'xdone_n/xw_n2': ('2u', '0.13u'),
+    'xdone_n/xy_p': ('4u', '0.13u'), 'xdone_n/xy_n': ('3u', '0.13u'),
     'xflag_over/xz_p': ('1u', '0.3u'), 'xflag_over/xz_n': ('1u', '0.13u'),
     'xflag_over/xz_nr': ('0.5u', '0.13u'), 'xflag_over/xw_p': ('1u', '0.13u'),
     'xflag_over/xw_n': ('1u', '0.13u'), 'xflag_over/xy_p': ('1u', '0.13u'),
@@ -49,14 +49,14 @@ STAGE1 = {
 }
 
 STAGE2 = {
-    'xrb_p': ('8u', '0.13u'), 'xrb_n': ('8u', '0.13u'), 'xrd_p': ('1u', '0.13u'), 'xrd_n': ('1u', '0.13u'),
-    'xslow_a/xx_p1': ('1u', '0.13u'), 'xslow_a/xx_p2': ('2u', '0.13u'), 'xslow_a/xx_n1a': ('1u', '0.13u'), 'xslow_a/xx_n1b': ('1u', '0.13u'), 'xslow_a/xx_n1c': ('1u', '0.13u'), 'xslow_a/xx_n2': ('1u', '0.13u'), 'xslow_a/xo_p': ('2u', '0.13u'),
+    'xrb_p': ('8u', '0.13u'), 'xrb_n': ('8u', '0.13u'),
+    'xslow_a/xx_p1': ('1u', '0.13u'), 'xslow_a/xx_p2': ('2u', '0.13u'), 'xslow_a/xx_n1a': ('1.05u', '0.13u'), 'xslow_a/xx_n1b': ('1.05u', '0.13u'), 'xslow_a/xx_n1c': ('1.05u', '0.13u'), 'xslow_a/xx_n2': ('1u', '0.13u'), 'xslow_a/xx_c1': ('0.3u', '0.5u'), 'xslow_a/xx_c2': ('0.3u', '0.5u'), 'xslow_a/xo_p': ('2u', '0.13u'),
     'xslow_a/xo_n': ('1u', '0.13u'),
     'xfast_b/xx_p1': ('1u', '0.13u'), 'xfast_b/xx_p2': ('2u', '0.13u'), 'xfast_b/xx_n1': ('2u', '0.13u'),
     'xfast_b/xx_n2': ('2u', '0.13u'), 'xfast_b/xo_p': ('2u', '0.13u'), 'xfast_b/xo_n': ('1u', '0.13u'),
     'xfast_a/xx_p1': ('1u', '0.13u'), 'xfast_a/xx_p2': ('2u', '0.13u'), 'xfast_a/xx_n1': ('2u', '0.13u'),
     'xfast_a/xx_n2': ('2u', '0.13u'), 'xfast_a/xo_p': ('2u', '0.13u'), 'xfast_a/xo_n': ('1u', '0.13u'),
-    'xslow_b/xx_p1': ('1u', '0.13u'), 'xslow_b/xx_p2': ('2u', '0.13u'), 'xslow_b/xx_n1a': ('1u', '0.13u'), 'xslow_b/xx_n1b': ('1u', '0.13u'), 'xslow_b/xx_n1c': ('1u', '0.13u'), 'xslow_b/xx_n2': ('1u', '0.13u'), 'xslow_b/xo_p': ('2u', '0.13u'),
+    'xslow_b/xx_p1': ('1u', '0.13u'), 'xslow_b/xx_p2': ('2u', '0.13u'), 'xslow_b/xx_n1a': ('1.05u', '0.13u'), 'xslow_b/xx_n1b': ('1.05u', '0.13u'), 'xslow_b/xx_n1c': ('1.05u', '0.13u'), 'xslow_b/xx_n2': ('1u', '0.13u'), 'xslow_b/xx_c1': ('0.3u', '0.5u'), 'xslow_b/xx_c2': ('0.3u', '0.5u'), 'xslow_b/xo_p': ('2u', '0.13u'),
     'xslow_b/xo_n': ('1u', '0.13u'),
     'xlatch_p/xp1a': ('4u', '0.13u'), 'xlatch_p/xp1b': ('0.5u', '0.15u'), 'xlatch_p/xp1r': ('6u', '0.13u'),
     'xlatch_p/xn1a': ('2u', '0.13u'), 'xlatch_p/xn1b': ('0.5u', '0.15u'), 'xlatch_p/xn1f': ('4u', '0.13u'),
@@ -98,12 +98,14 @@ FAST = {
 }
 
 
-# slow buffer: the pull-down of x is a stack of short devices, two in stage 1 and three in stage 2
+# slow buffer: the pull-down of x is a stack of short devices, two in stage 1 and three in stage 2,
+# with a weak clamp gated by x on each node inside the stack
 def slow(units):
     nodes = ['x'] + [f'x_s{index}' for index in range(1, units)] + ['x_mid']
     stack = {f'xx_n1{"abcde"[index]}': ('n', nodes[index], 'in', nodes[index + 1]) for index in range(units)}
-    return {**{name: FAST[name] for name in ('xx_p1', 'xx_p2')}, **stack,
-            **{name: FAST[name] for name in ('xx_n2', 'xo_p', 'xo_n')}}
+    clamps = {f'xx_c{index}': ('n', node, 'x', 'vss') for index, node in enumerate(nodes[1:-1], 1)}
+    return {**{name: FAST[name] for name in ('xx_p1', 'xx_p2')}, **stack, 'xx_n2': FAST['xx_n2'],
+            **clamps, **{name: FAST[name] for name in ('xo_p', 'xo_n')}}
 
 
 LATCH = {
@@ -135,15 +137,14 @@ HELPERS = {
 # Top level, in stage-1 net names
 TOP_DEVICES = {
     'xrb_p': ('p', 'rstb', 'rst', 'vdd'), 'xrb_n': ('n', 'rstb', 'rst', 'vss'),
-    'xrd_p': ('p', 'rstd', 'rstb', 'vdd'), 'xrd_n': ('n', 'rstd', 'rstb', 'vss'),
 }
 INSTANCES = {
     'xslow_a': ('slow', 'a rstb pin1'), 'xfast_b': ('fast', 'b rstb pin2'),
     'xfast_a': ('fast', 'a rstb nin1'), 'xslow_b': ('slow', 'b rstb nin2'),
     'xlatch_p': ('latch', 'pin1 pin2 pout1 pout2 rstb'), 'xlatch_n': ('latch', 'nin1 nin2 nout1 nout2 rstb'),
-    'xdone_p': ('done', 'pout1 pout2 rstb rstd b1'), 'xdone_n': ('done', 'nout2 nout1 rstb rstd a1'),
-    'xflag_over': ('flag', 'pout1 rstd over1'), 'xflag_under': ('flag', 'nout2 rstd under1'),
-    'xdummy_p': ('dummy', 'pout2 rstd'), 'xdummy_n': ('dummy', 'nout1 rstd'),
+    'xdone_p': ('done', 'pout1 pout2 rstb rst b1'), 'xdone_n': ('done', 'nout2 nout1 rstb rst a1'),
+    'xflag_over': ('flag', 'pout1 rst over1'), 'xflag_under': ('flag', 'nout2 rst under1'),
+    'xdummy_p': ('dummy', 'pout2 rst'), 'xdummy_n': ('dummy', 'nout1 rst'),
 }
 
 CELLS = {
@@ -162,7 +163,7 @@ PORTS = ['a', 'b', 'rst', 'a1', 'b1', 'over1', 'under1', 'vdd', 'vss']
 # between and beside them the input devices of the gates that read the latch nodes.
 # The rest of those gates sits in the pair above.
 LEFT = {
-    'buffers': [('block', 'xslow_a'), ('block', 'xfast_b'), (['xrd_n.1', 'xrb_n.1'], ['xrd_p.1', 'xrb_p.1'])],
+    'buffers': [('block', 'xslow_a'), ('block', 'xfast_b'), (['xrb_n.1'], ['xrb_p.1'])],
     'core': [(['xlatch_p/xn1f', 'xflag_over/xz_n', 'xlatch_p/xn1a', 'xlatch_p/xn2b', 'xdone_p/xz_n2',
                'xdone_p/xz_n1', 'xlatch_p/xn1b', 'xlatch_p/xn2a', 'xdummy_p/xz_n', 'xlatch_p/xn2f'],
               ['xlatch_p/xp1r', 'xflag_over/xz_p', 'xlatch_p/xp1a', 'xdone_p/xz_p1', 'xlatch_p/xp1b',
@@ -172,8 +173,9 @@ LEFT = {
                ['xdone_p/xw_p1', 'xdone_p/xw_p2', 'xdone_p/xy_p']),
               (['xdummy_p/xz_nr', 'xdummy_p/xw_n'], ['xdummy_p/xw_p'])],
 }
-# extra room on the axis, where a net's track and its twin's would otherwise touch
-AXIS_GAP = {'logic': 400}
+# extra room on the axis, where a net's track and its twin's would otherwise touch, and
+# in the buffer pair for the columns that the stack clamps and rst need
+AXIS_GAP = {'logic': 400, 'buffers': 1800}
 # left-half devices drawn with the source on the right, so each latch half faces its twin
 MIRRORED = {'xlatch_p/xn1b', 'xlatch_p/xn2a', 'xdummy_p/xz_n', 'xlatch_p/xn2f', 'xlatch_p/xp2b', 'xdone_p/xz_p2',
             'xlatch_p/xp2a', 'xdummy_p/xz_p', 'xlatch_p/xp2r'}
@@ -644,6 +646,18 @@ class Stage:
             pin, text = PINS[layer]
             self.top.shapes(self.layout.layer(*pin)).insert(pya.Box(x - 100, y - 100, x + 100, y + 100))
             self.top.shapes(self.layout.layer(*text)).insert(pya.Text(port, pya.Trans(x, y)))
+
+        # Inner nets get a text label without a pin, named as the extracted netlist names them
+        # (xslow_a/x becomes xslow_a_x), so that their names never depend on how LVS pairs twins.
+        named = set(self.ports) | set(POWER)
+        for tracks, pins in channels:
+            for net, y in tracks.items():
+                name = net.rstrip('<>')
+                if name in named:
+                    continue
+                named.add(name)
+                x = min(x for found, x, _ in pins if found == net)
+                self.top.shapes(self.layout.layer(*PINS[METAL2][1])).insert(pya.Text(name.replace('/', '_'), pya.Trans(x, y)))
 
 
 def picture(gds, png):

@@ -3,7 +3,7 @@
 
 proc usage {} {
     puts stderr "usage: gen_stimulus.tcl NAME (-release NS \[-pulse FROM_NS:TO_NS\]... | -rst DELAY_NS:WIDTH_PS)"
-    puts stderr "       \[-lead N\] \[-trail N\] \[-fine PS\] \[-busy FROM_PS:TO_PS:STEP_PS\] TIN_PS..."
+    puts stderr "       \[-lead N\] \[-trail N\] \[-fine PS\] \[-busy FROM_PS:TO_PS:STEP_PS\] \[-random COUNT:SEED:SPAN_PS\] \[-clocks N\] TIN_PS..."
     exit 2
 }
 
@@ -39,6 +39,8 @@ set lead 1
 set trail 2
 set fine 2
 set busy {}
+set random {}
+set clocks 0
 set arguments [lrange $argv 1 end]
 while {[regexp {^-[a-z]+$} [lindex $arguments 0]]} {
     set arguments [lassign $arguments option value]
@@ -62,11 +64,18 @@ while {[regexp {^-[a-z]+$} [lindex $arguments 0]]} {
         -lead { set lead [number $value "lead count"] }
         -trail { set trail [number $value "trail count"] }
         -fine { set fine [number $value "breakpoint step"] }
+        -clocks { set clocks [number $value "clock cycle count"] }
         -busy {
             if {![regexp {^([0-9.]+):([0-9.]+):([0-9.]+)$} $value -> from to step] || $to <= $from || $step <= 0} {
                 fail "bad busy window '$value'"
             }
             set busy [list [expr {$from * 1e-12}] [expr {$to * 1e-12}] [expr {$step * 1e-12}]]
+        }
+        -random {
+            if {![regexp {^([0-9]+):([0-9]+):([0-9.]+)$} $value -> count seed span] || $count == 0 || $span <= 0} {
+                fail "bad random list '$value'"
+            }
+            set random [list $count $seed $span]
         }
         default { usage }
     }
@@ -74,10 +83,10 @@ while {[regexp {^-[a-z]+$} [lindex $arguments 0]]} {
 if {($release eq {}) == ($rst eq {})} {
     fail "give either -release (converter) or -rst (amplifier)"
 }
-if {$rst ne {} && $pulses ne {}} {
-    fail "-pulse needs the converter's rst_n"
+if {$rst ne {} && ($pulses ne {} || $clocks > 0)} {
+    fail "-pulse and -clocks need the converter's rst_n and clk"
 }
-if {[llength $arguments] == 0} {
+if {[llength $arguments] == 0 && $random eq {}} {
     usage
 }
 
@@ -95,7 +104,25 @@ foreach arg $arguments {
         fail "bad Tin '$arg'"
     }
 }
-set tins [concat [lrepeat $lead 0] $listed [lrepeat $trail 0]]
+# Random Tin after the listed ones: uniform within +-SPAN, 0.01 ps apart at least, so
+# that every conversion can be named by its Tin. Tcl's own generator keeps the list the
+# same on every machine for one seed.
+if {$random ne {}} {
+    lassign $random count seed span
+    expr {srand($seed)}
+    set drawn {}
+    while {[llength $drawn] < $count} {
+        set tin [format %.2f [expr {(2 * rand() - 1) * $span}]]
+        if {$tin == 0} {
+            set tin 0.00
+        }
+        if {[lsearch -real $drawn $tin] < 0} {
+            lappend drawn $tin
+        }
+    }
+    lappend listed {*}$drawn
+}
+set tins [concat [lrepeat $lead 0] $listed [lrepeat $trail 0] [lrepeat $clocks clock]]
 set cycles [llength $tins]
 set stop [expr {$first + $cycles * $period}]
 
@@ -126,7 +153,10 @@ proc pwl_source {name node points} {
     return [join $lines \n]
 }
 
-# ref (and clk) rise at the start of every cycle, fb Tin later; both stay high half a period
+# clk and ref rise at the start of every cycle, fb Tin later; all stay high half a period.
+# A clock cycle at the end has clk alone, so the encoder reads out the last conversions
+# while the analog part stays idle.
+set clk [list 0 0]
 set ref [list 0 0]
 set fb [list 0 0]
 set windows {}
@@ -134,6 +164,11 @@ set k 0
 foreach tin $tins {
     set rise [expr {$first + $k * $period}]
     set fall [expr {$rise + $period / 2}]
+    lappend clk {*}[edge_points $rise 1] {*}[edge_points $fall 0]
+    if {$tin eq "clock"} {
+        incr k
+        continue
+    }
     lappend ref {*}[edge_points $rise 1] {*}[edge_points $fall 0]
     lappend windows [list [expr {$rise - $ramp / 2 - $margin}] [expr {$rise + $ramp / 2 + $margin}]]
     if {[string is double -strict $tin]} {
@@ -191,6 +226,9 @@ foreach t [lsort -real -unique $times] {
 puts "* Bench sources for $bench, written by benches/gen_stimulus.tcl (do not edit):"
 puts "*   tclsh benches/gen_stimulus.tcl $argv"
 puts "* $cycles cycles, stop at [fmt $stop]"
+if {$random ne {}} {
+    puts "* random Tin (ps): [lrange $listed end-[expr {[lindex $random 0] - 1}] end]"
+}
 if {$rst eq {}} {
     # rst_n low from the start, then any further low pulses
     set rstn [list 0 0 {*}[edge_points $release 1]]
@@ -202,7 +240,7 @@ if {$rst eq {}} {
         lappend rstn {*}[edge_points $from 0] {*}[edge_points $to 1]
         set last_rise $to
     }
-    puts [pwl_source clk clk_src $ref]
+    puts [pwl_source clk clk_src $clk]
     puts [pwl_source ref ref_src $ref]
     puts [pwl_source fb fb_src $fb]
     puts [pwl_source rstn rstn_src $rstn]

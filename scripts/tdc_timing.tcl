@@ -1,4 +1,5 @@
-# Worst conversion and reset time, range cases and valid around reset, from tdc_timing
+# Worst conversion and reset time, range cases and valid around reset, from tdc_timing,
+# and the time of each block of every case for the design notes
 
 source [file join [file dirname [info script]] log_points.tcl]
 
@@ -25,7 +26,7 @@ foreach words $cases {
     lassign [lmap value [lrange $words 2 end] {logpoints::number $path $number $value}] \
         conversion reset busy code over under
     if {$busy != 0} {
-        logpoints::fail "$path:$number: [expr {int($busy)}] stage nodes still high at the next ref edge (Tin = $tin)"
+        logpoints::fail "$path:$number: [expr {int($busy)}] nodes away from idle at the next ref edge (Tin = $tin)"
     }
     if {$conversion <= 0 || $reset < $conversion} {
         logpoints::fail "$path:$number: conversion $conversion ns and reset $reset ns are out of order"
@@ -52,6 +53,63 @@ foreach words $cases {
     if {$tin ne "none"} {
         lappend numbered [list $tin $code]
     }
+}
+
+# Nodes away from idle at the next ref edge, each named by the deck
+foreach words [logpoints::read_words $path busy_node] {
+    logpoints::fail "$path:[lindex $words 0]: not at idle at the next ref edge: [lrange $words 1 end]"
+}
+
+# timing_blocks TIN PAIR STAGE1 STAGE2 SAMPLE RST_RISE RST_FALL IDLE NODE, in ns from the
+# later input edge, one line for each case: the later output of the input pair, of stage 1
+# and of stage 2, sample, rst rising and falling, and the last node back at idle, with its
+# name. The sample and idle times are those of the case line, and every edge comes before
+# the last one.
+set blocks {}
+foreach words [logpoints::read_words $path timing_blocks] {
+    set number [lindex $words 0]
+    if {[llength $words] != 10} {
+        logpoints::fail "$path:$number: a block line with a missing edge or a short line: [lrange $words 1 end]"
+    }
+    set tin [lindex $words 1]
+    if {$tin ne "none"} {
+        set tin [logpoints::number $path $number $tin]
+    }
+    set times [lmap value [lrange $words 2 end-1] {logpoints::number $path $number $value}]
+    lassign $times pair stage1 stage2 sample rst_rise rst_fall idle
+    foreach value [lrange $times 0 end-1] {
+        if {$value <= 0 || $value > $idle} {
+            logpoints::fail "$path:$number: a block time outside 0 to the idle time: [lrange $words 1 end]"
+        }
+    }
+    if {!($rst_rise >= $sample && $rst_fall > $rst_rise && $idle >= $rst_fall)} {
+        logpoints::fail "$path:$number: sample, rst and idle times are out of order: [lrange $words 1 end]"
+    }
+    if {[dict exists $blocks $tin]} {
+        logpoints::fail "$path:$number: a second block line for Tin = $tin"
+    }
+    dict set blocks $tin [list {*}$times [lindex $words end]]
+}
+foreach words $cases {
+    set tin [lindex $words 1]
+    if {$tin ne "none"} {
+        set tin [expr {double($tin)}]
+    }
+    if {![dict exists $blocks $tin]} {
+        logpoints::fail "$path: no block line for Tin = $tin"
+    }
+    lassign [dict get $blocks $tin] pair stage1 stage2 sample rst_rise rst_fall idle node
+    if {abs($sample - [lindex $words 2]) > 1e-4 || abs($idle - [lindex $words 3]) > 1e-4} {
+        logpoints::fail "$path: the block line of Tin = $tin does not match its case line"
+    }
+}
+if {[dict size $blocks] != [llength $cases]} {
+    logpoints::fail "$path: [dict size $blocks] block lines for [llength $cases] cases"
+}
+puts "blocks, ns from the later input edge: Tin, input pair, stage 1, stage 2, sample, rst rising, rst falling, idle, last node"
+dict for {tin times} $blocks {
+    puts [format "blocks %5s %s %s" [expr {$tin eq "none" ? "none" : [format %g $tin]}] \
+        [join [lmap value [lrange $times 0 end-1] {format %6.3f $value}] " "] [lindex $times end]]
 }
 
 # codes rise with Tin over the cases with an fb edge

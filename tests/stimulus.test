@@ -113,6 +113,33 @@ test stimulus-busy {a busy window adds its own breakpoints after each ref edge} 
     lmap {t v} [lrange $points 2 end] {expr {$t > 1100 ? $t : [continue]}}
 } -result {1500.0 1510.0 1520.0}
 
+test stimulus-random {a random list is the same for one seed, distinct, and within its span} -body {
+    set first [generate t -release 2.0 -random 40:17:10]
+    set again [generate t -release 2.0 -random 40:17:10]
+    set other [generate t -release 2.0 -random 40:18:10]
+    regexp -line {^\* random Tin \(ps\): (.*)$} $first -> tins
+    regexp {\* (\d+) cycles} $first -> cycles
+    set inside [lmap tin $tins {expr {abs($tin) <= 10}}]
+    set fb [expr {[midpoint $first fb 4000] - 5000}]
+    list $cycles [llength [lsort -unique -real $tins]] [lsort -unique $inside] \
+        [expr {$first eq $again}] [expr {$first eq $other}] [expr {abs($fb - [lindex $tins 0]) < 1e-6}]
+} -result {43 40 1 1 0 1}
+
+test stimulus-clocks {clock cycles at the end carry clk alone} -body {
+    set text [generate t -release 2.0 -trail 0 -clocks 2 5]
+    regexp {\* (\d+) cycles} $text -> cycles
+    list $cycles [midpoint $text clk 8000] [midpoint $text clk 12000] [midpoint $text ref 4000] \
+        [midpoint $text ref 8000] [midpoint $text fb 8000]
+} -result {4 9000.0 13000.0 5000.0 none none}
+
+test stimulus-clocks-amplifier {clock cycles without the converter's clk fail} -body {
+    generate t -rst 2.5:150 -clocks 2 0
+} -returnCodes error -match glob -result {*need the converter*}
+
+test stimulus-bad-random {a garbled random list fails} -body {
+    generate t -release 2.0 -random 24:x:10
+} -returnCodes error -match glob -result {*bad random*}
+
 test stimulus-bad-tin {a garbled Tin fails} -body {
     generate t -release 2.0 1.5ps
 } -returnCodes error -match glob -result {*bad Tin*}

@@ -45,7 +45,19 @@ proc valid_lines {levels} {
 }
 set good_valid {0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 1 1}
 
-proc timing_log {name case_list {valid {}}} {
+# The block line of a case: input pair, stages and rst at fixed fractions of its times,
+# and the input pair's arm latch last
+proc block_line {tin conversion reset} {
+    if {[string is double -strict $conversion] && [string is double -strict $reset]} {
+        set times [list [expr {0.05 * $conversion}] [expr {0.3 * $conversion}] [expr {0.8 * $conversion}] \
+            $conversion [expr {(3 * $conversion + $reset) / 4}] [expr {($conversion + $reset) / 2}] $reset]
+    } else {
+        set times [list 0.1 0.5 1.0 $conversion 2.0 2.1 $reset]
+    }
+    return "timing_blocks $tin [join $times { }] xdut.xin.xref.armed"
+}
+
+proc timing_log {name case_list {valid {}} {blocks 1}} {
     if {$valid eq {}} {
         set valid $::good_valid
     }
@@ -53,6 +65,9 @@ proc timing_log {name case_list {valid {}}} {
     foreach case $case_list {
         lassign $case tin conversion reset code over under
         lappend lines "timing_case $tin $conversion $reset 0 $code $over $under"
+        if {$blocks} {
+            lappend lines [block_line $tin $conversion $reset]
+        }
     }
     return [write_case $name [concat $lines [valid_lines $valid]]]
 }
@@ -117,13 +132,13 @@ test timing-valid-held {valid held through an rst_n pulse} -body {
     list $status [figure $output valid_errors]
 } -result {0 3}
 
-test timing-busy {a stage node still high at the next ref edge fails} -body {
+test timing-busy {a node away from idle at the next ref edge fails} -body {
     set path [timing_log timing_busy.log $good_cases]
     set channel [open $path a]
     puts $channel "busy_node 10 xdut.a2\ntiming_case 30.5 1.9 3.9 1 15 1 0"
     close $channel
     lassign [run_timing $path] status output
-    list $status [string match "*still high*" $output]
+    list $status [string match "*away from idle*" $output]
 } -result {1 1}
 
 test timing-missing {a case with a missing edge fails} -body {
@@ -154,12 +169,87 @@ test timing-no-cases {a log without cases fails} -body {
 } -result 1
 
 test timing-no-valid {a log without valid samples fails} -body {
-    set lines [lmap case $good_cases {
+    set lines {}
+    foreach case $good_cases {
         lassign $case tin conversion reset code over under
-        string cat "timing_case $tin $conversion $reset 0 $code $over $under"
-    }]
+        lappend lines "timing_case $tin $conversion $reset 0 $code $over $under" [block_line $tin $conversion $reset]
+    }
     lindex [run_timing [write_case timing_no_valid.log $lines]] 0
 } -result 1
+
+test timing-blocks {the block times of every case are passed through} -body {
+    lassign [run_timing [timing_log timing_blocks.log $good_cases]] status output
+    list $status [regexp -all -line {^blocks +\S+ +\S+ +\S+ +\S+ +\S+ +\S+ +\S+ +\S+ xdut\.xin\.xref\.armed$} $output] \
+        [regexp -line {^blocks +10 +0\.095 +0\.570 +1\.520 +1\.900 +2\.050 +2\.200 +2\.500 } $output] \
+        [regexp -line {^blocks +none +0\.145 +0\.870 +2\.320 +2\.900 +3\.000 +3\.100 +3\.300 } $output]
+} -result {0 8 1 1}
+
+test timing-blocks-missing {a case without its block line fails} -body {
+    set path [timing_log timing_blocks_missing.log [lrange $good_cases 0 6] {} 1]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0"
+    close $channel
+    lassign [run_timing $path] status output
+    list $status [figure $output reset_ns]
+} -result {1 {}}
+
+test timing-blocks-edge {a block line with a missing edge fails} -body {
+    set path [timing_log timing_blocks_edge.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0\ntiming_blocks none missing"
+    close $channel
+    lindex [run_timing $path] 0
+} -result 1
+
+test timing-blocks-garbled {a block time that is not a number fails} -body {
+    set path [timing_log timing_blocks_garbled.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0\ntiming_blocks none 0.1 0.8 2.2 2.9 3.0 3,1 3.3 xdut.rst"
+    close $channel
+    lindex [run_timing $path] 0
+} -result 1
+
+test timing-blocks-mismatch {a block line whose idle time is not the case's reset time fails} -body {
+    set path [timing_log timing_blocks_mismatch.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0\ntiming_blocks none 0.1 0.8 2.2 2.9 3.0 3.1 3.2 xdut.rst"
+    close $channel
+    lindex [run_timing $path] 0
+} -result 1
+
+test timing-blocks-order {rst falling before rst rising fails} -body {
+    set path [timing_log timing_blocks_order.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0\ntiming_blocks none 0.1 0.8 2.2 2.9 3.1 3.0 3.3 xdut.rst"
+    close $channel
+    lindex [run_timing $path] 0
+} -result 1
+
+test timing-blocks-beyond {a stage time beyond the idle time fails} -body {
+    set path [timing_log timing_blocks_beyond.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "timing_case none 2.9 3.3 0 15 1 0\ntiming_blocks none 0.1 0.8 3e9 2.9 3.0 3.1 3.3 xdut.rst"
+    close $channel
+    lindex [run_timing $path] 0
+} -result 1
+
+test timing-idle-high {an input pair still disarmed at the next ref edge fails} -body {
+    set path [timing_log timing_idle_high.log [lrange $good_cases 0 6]]
+    set channel [open $path a]
+    puts $channel "busy_node 0 xdut.xin.xref.armed\ntiming_case none 2.9 3.3 1 15 1 0\ntiming_blocks none 0.1 0.8 2.2 2.9 3.0 3.1 3.3 xdut.xin.xref.armed"
+    close $channel
+    lassign [run_timing $path] status output
+    list $status [string match "*away from idle*" $output] [figure $output reset_ns]
+} -result {1 1 {}}
+
+test timing-idle-named {a node named away from idle fails even where the count reads 0} -body {
+    set path [timing_log timing_idle_named.log $good_cases]
+    set channel [open $path a]
+    puts $channel "busy_node 20 xdut.xs2.xslow_a_x_s1"
+    close $channel
+    lassign [run_timing $path] status output
+    list $status [string match "*not at idle*xslow_a_x_s1*" $output]
+} -result {1 1}
 
 test timing-missing-file {a missing log fails} -body {
     lindex [run_timing [file join $cases no_such.log]] 0

@@ -38,9 +38,9 @@ xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rs
 .subckt s2_slow in rstb out vdd vss
 xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
 xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
-xx_n1a x in x_s1 vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ timed falling edge, short-channel stack so Tv tracks the gates, 1.05 um for Tv with the clamps
-xx_n1b x_s1 in x_s2 vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ next unit of the weak stack
-xx_n1c x_s2 in x_mid vss sg13_lv_nmos w=1.05u l=0.13u ng=1 $ next unit of the weak stack
+xx_n1a x in x_s1 vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ timed falling edge, short-channel stack so Tv tracks the gates, 1.3 um with the 2.9 um MIM, so Tv2 and tau2 stay as before the clamps
+xx_n1b x_s1 in x_s2 vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ next unit of the weak stack
+xx_n1c x_s2 in x_mid vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ next unit of the weak stack
 xx_n2 x_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ on before the edge, last unit of the weak stack
 xx_c1 x_s1 x vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak clamp, holds the floating stack node at vss while x is high, so every conversion starts alike
 xx_c2 x_s2 x vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same clamp
@@ -61,8 +61,8 @@ xp2r out2 rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ mirror of xp1r
 xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of xn1a
 xn2b m2 out1 f2 vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ mirror of xn1b
 xn2f f2 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1f
-xc_o1_0 out1 vss cap_cmim w=3.6u l=3.6u $ node load that sets tau
-xc_o2_0 out2 vss cap_cmim w=3.6u l=3.6u $ node load that sets tau
+xc_o1_0 out1 vss cap_cmim w=2.9u l=2.9u $ node load that sets tau
+xc_o2_0 out2 vss cap_cmim w=2.9u l=2.9u $ node load that sets tau
 .ends s2_latch
 
 .subckt s2_done in1 in2 rstb rst y vdd vss

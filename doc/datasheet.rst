@@ -29,6 +29,9 @@ the inputs may fall at any time in the cycle. A rising input during that reset i
 converted. The code of the conversion started by ref edge n is registered on clk edge
 n + 2, with valid high.
 
+The converter has no feedback amplifier and no self-biased block, so it needs no stability
+or start-up check, and every converter bench starts from zero at power-up with rst_n low.
+
 The converter resets itself after each conversion. rst_n may be asserted at any time. Its
 release is taken through a two-stage synchroniser on the falling clk edge, and valid stays
 low until the first conversion after the release has passed both encoder registers.

@@ -78,6 +78,125 @@ that time): ref to a 65 ps, stage 1 0.51 ns, stage 2 0.72 ns, the later of a2 an
 0.25 ns (0.21 ns at full scale), sample to rst 0.22 ns and rst 0.23 ns wide. At slow_hot the
 same run gave 0.096, 0.84, 1.26, 0.39, 0.33 and 0.37 ns.
 
+Timeline at the slow corners
+----------------------------
+
+The next ref edge comes 4 ns after the last one, and the input pair needs rst to be over
+well before it: its arm latch sets about 85 ps after rst falls at slow_hot, and an input edge
+that comes within about 100 ps of the arm fires late. So the design target is every node back
+at idle within 3.2 ns of the later input edge at both slow corners, which leaves 0.8 ns, against
+the specification's 3.5 ns. The table gives the blocks for a conversion at Tin = +9.8 ps
+(development runs of the whole converter on the extracted stages, the same cells as the
+sign-off run; the end of rst is the one that matters to the next conversion).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (worst case)
+     - Target, slow_hot
+     - Before, slow_hot
+     - Now, slow_hot
+     - Now, typ
+   * - later input edge to a (input pair)
+     - 0.1 ns
+     - 0.09 ns
+     - 0.09 ns
+     - 0.07 ns
+   * - a to the later of a1 and b1 (stage 1)
+     - 0.75 ns
+     - 1.00 to 1.04 ns
+     - 1.05 ns
+     - 0.62 ns
+   * - a1, b1 to the later of a2 and b2 (stage 2)
+     - 1.45 ns
+     - 1.28 to 1.58 ns
+     - 1.65 ns
+     - 0.85 ns
+   * - the later of a2 and b2 to sample
+     - 0.2 ns
+     - 0.38 ns
+     - 0.26 ns
+     - 0.16 ns
+   * - sample to rst
+     - 0.15 ns
+     - 0.33 ns
+     - 0.32 ns
+     - 0.21 ns
+   * - rst rising to rst falling
+     - 0.3 ns to every node idle
+     - 0.37 ns
+     - 0.36 ns
+     - 0.24 ns
+   * - later input edge to the end of rst
+     - 
+     - 3.67 to 3.80 ns
+     - 3.55 to 3.75 ns
+     - 2.25 ns
+
+For inputs within +-10 ps rst now ends 0.25 to 0.49 ns before the next ref edge at both slow
+corners (it was 0.1 to 0.33 ns), and the random-order bench converts every input right but
+for one neighbouring pair (below). Inputs near the edge of stage 1's range (+-15 to +-20 ps)
+are the slowest, because a stage-1 latch is then nearly metastable and the quantizer waits for
+its time-out: their rst ends after the next ref edge, so the conversion after them is lost.
+The last nodes to settle after rst are the delay-line flip-flops' internal nodes and the
+line clocks' arm latches, which follow rst's falling edge by 0.2 to 0.3 ns, so the reset time
+of the row reads 3.9 to 4.0 ns there.
+
+What was tried for the time, with what it gave (development runs, extracted stages):
+
+1. sample in one gate from the line inputs and the time-outs, (a2n or fn9) and (b2n or fp8) in
+   series, held low by the line clocks' arm latches: the later of a2 and b2 to sample went from
+   0.37 to 0.39 ns to 0.23 to 0.27 ns at the slow corners (kept). The two flag flip-flops are
+   clocked through a buffer after sample, 60 ps later, so that their clock gates stay off it.
+2. A trigger with its enable computed ahead, two devices high: sample to rst 330 to 325 ps, and
+   the pulse grew to 465 ps, because the trigger's release took three more gates.
+3. A reset that ends when every block reports idle (sample falling only once a2, b2 and the
+   line ends are idle): rst 1.1 ns wide at slow_hot, because a2 and b2 clear 335 ps after rst
+   and the end path adds four to five gates.
+4. The rst driver fed from one gate: the end through two series pmos into the driver gave a
+   1.1 ns pulse.
+5. A skewed input inverter on a2 and b2: 94 to 71 ps from a2 to a2n, but the clock-to-tap
+   margins moved by 10 to 15 ps, so the thresholds would have moved.
+6. Stage 1: the completion, flag and dummy gates cleared by rst itself instead of a slow
+   local inverter, and a 2 um regeneration pmos so that the losing node recovers before the
+   completion gate reads it: 60 ps less in stage 1, and stage 1 now clears inside rst
+   (kept).
+7. Stage 1: an nmos difference detector on the latch nodes driving one inverter (0.95 ns), and
+   a short-channel completion pmos without the series rst device (0.93 ns in stage 1, 1.39 ns in
+   stage 2): once the stacks were widened to restore the gain, stage 1 was back at 0.96 to
+   0.98 ns and the reset got slower. Not kept.
+8. The width device of the pulse latch at 0.13 um instead of 0.25 um, and at twice the width:
+   the pulse stayed at 353 to 358 ps at both slow corners, because the width is set by the
+   latch loop and the driver, not by that device. Not kept.
+
+What limits the time now: the winning latch node of each stage must fall to about 0.35 V
+before its completion gate sees the difference, which costs about 0.4 ns in stage 1 at
+slow_hot, and rst carries about 100 fF of gate and wire, about four gate delays from sample
+whatever the number of stages. A stage that is faster at the same gain needs a different
+latch or completion scheme, and the reset a lighter rst net; neither fitted this landing.
+
+The code that depended on the conversion before it
+--------------------------------------------------
+
+At slow_hot, in the random order, a conversion near +9.5 ps was often followed by a wrong
+code. A saved run of the cells before this change (development run, extracted stages:
++9.5, +3.16, +9.5, -6.87 and 0 ps back to back) shows why. After the second +9.5 ps conversion
+rst ended only 98 ps before the next ref edge (263 ps after the +3.16 ps one). The input pair's
+arm latch sets 85 ps after rst falls, so both set gates fired on a half-armed stack: the ref
+half 118 ps after its edge instead of 65 ps, and the fb half, whose edge came 7 ps earlier,
+later still. The -6.87 ps input reached stage 1 as +43 ps and read as a large positive code.
+The longer a conversion, the later its rst ends, so the next code depended on it. With the
+reset ending 0.25 to 0.49 ns before the next ref edge the race is gone for inputs within
++-10 ps (``tdc_random`` at slow_hot), and it remains after inputs of +-15 to +-20 ps.
+
+The one pair that ``tdc_random`` still counts at every corner is Tin = 0.68 and 0.73 ps, 0.05 ps
+apart at the 8 to 9 transition: 0.68 ps follows 8.13 ps (therm9 was 1) and reads 9, and 0.73 ps
+follows -4.42 ps (therm9 was 0) and reads 8. At slow_cold a second pair at the 5 to 6
+transition (-4.63 and -4.43 ps) does the same. This is the flip-flops' history (below, about
+0.35 LSB), which pulls a threshold towards the previous state, so two inputs within a fraction
+of an LSB of a threshold can come out in either order. No code is more than one code off the
+fitted line at any corner.
+
 Gain over the corners
 ---------------------
 
@@ -178,6 +297,11 @@ rows on that stage alone: its gain (a secant over two conversions at +-5 ps for 
 +-30 ps for stage 2) and its systematic output offset, both on the extracted netlist at the
 four corners. The models configuration simulates the extracted stages (capacitance only), and
 the drawn cells carry no wire estimates.
+
+Every inner net of both stages carries a text label with its name in the extracted netlist
+(``xslow_a_x``, ``pout1`` and so on), so a bench reaches it on the extracted stage whatever
+LVS does. The buffer row pair has 1.8 um more on the axis, which the stage-1 dummy gates'
+columns needed once the clamps were in; stage 1 is now 1869 um2 and stage 2 1995 um2.
 
 **Latch nodes three times the MIM.** The first drawing gave every net its own track in one
 wide channel: 17 to 26 fF of wiring on each stage-1 latch node against a 7 fF MIM, and out1
@@ -458,22 +582,29 @@ fired again once rst had ended. The rst nmos is now 1.5 um, the stage's local rs
 8 um by 8 um, and the latch reset pmos 8 um (stage 1) and 6 um (stage 2), so each latch node
 is back high within the pulse.
 
-**First conversion after reset one code off (open).** ``tdc_sweep`` reads code 1 at
--10 ps for its first conversion and 0 for the next ones (typical, extracted stages), and 4
-then 3 at slow_cold, so ``monotonic_typ`` counts one decrease. The first conversion after a
-long reset comes out about 70 ps shorter at the stage-2 output (about 2 ps at the input). In a
-saved run of the first two conversions, the only stage nodes that differ before the two ref
-edges are the inner nodes of the slow stacks: after power-up they sit at +0.18 V (stage 1)
-and +0.29 V (stage 2), after a conversion at -0.22 V and +0.09 V, because they float once
-the stack is off and each conversion's falling input couples them down. Their start voltage
-sets how much charge the stack must move, so it moves Tv. The fix is to define them during
-rst: a small nmos to vss on each, gated by rst, which brings rst to the slow buffer. It was
-drawn and checked on a copy (both stages clean in DRC and matched in LVS), and on the first
-five conversions of ``tdc_sweep`` at typical (development run, extracted stages) the first
-conversion then read the same code as the next four. The clamped nodes also move Tv, so the
-codes shifted (3 at -10 ps instead of 0) and the stages need their capacitors sized again;
-that and the sign-off runs did not fit this landing, so the clamps are not in the cells. The erratic codes at -10 to -6 ps at slow_hot may share this cause
-and were not analysed further.
+**First conversion after reset one code off.** ``tdc_sweep`` read code 1 at -10 ps for its
+first conversion and 0 for the next ones (typical, extracted stages), and 4 then 3 at
+slow_cold, so ``monotonic_typ`` counted one decrease. The first conversion after a long reset
+came out about 70 ps shorter at the stage-2 output (about 2 ps at the input). In a saved run
+of the first two conversions, the only stage nodes that differed before the two ref edges
+were the inner nodes of the slow stacks: after power-up they sat at +0.18 V (stage 1) and
++0.29 V (stage 2), after a conversion at -0.22 V and +0.09 V, because they float once the
+stack is off and each conversion's falling input couples them down. Their start voltage sets
+how much charge the stack must move, so it moves Tv.
+
+Each inner stack node now has a 0.3 um by 0.5 um nmos to vss whose gate is the buffer's own
+node x, so the node is held at vss whenever the buffer is idle and released only while x
+falls. Clamps gated by rst, or by the stage's delayed rst, were tried first and always
+released before something moved the node again: the falling latch input couples into the
+first stack node through about 0.6 fF of wiring, and at the slow corners stage 2's inputs fall
+after the delayed rst has ended. Clamps during rst also fought the pull-up of x. The clamps
+raise Tv, so the stack units were widened instead of enlarging the MIMs, which would have
+slowed the latches (stage 1 from 1 to 1.75 um, stage 2 from 1 to 1.05 um; at 1.3 um in
+stage 2 its gain rose to 9.3 and its latency to 1.78 ns). On the extracted stages the first
+conversion at +9.8 ps now differs from a later one by -0.05 to +0.10 ps at the stage-2 output
+(under 0.01 ps at the input) at the four corners, against -54 to -64 ps before (development
+runs of the input pair and both stages). The stage-1 gain row is now 4.11 at fast_cold against
+its floor of 4.
 
 **Input pair armed after its edge.** At slow_cold, with rst ending about 0.4 ns before
 the next ref edge, the arm latch of one half was set while its input was already rising, and

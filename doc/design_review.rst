@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it by hand. A second reading of the plan added three cases (S1 to S3), a
 review of the first landing, read netlist by netlist and run at typical, added L1 to L8, the
-corner, mismatch and layout work added C1 to C6, and the model and logic views added V1 to V4.
+corner, mismatch and layout work added C1 to C6, the model and logic views added V1 to V4, and a review of the drawn and modelled converter,
+which ran it in random input order at every corner, added N1 to N10.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -251,8 +252,8 @@ not built, and the part is listed in ``signoff/pending``.
        slow stacks' inner nodes float and start from +0.2 V after power-up but -0.2 V after a
        conversion.
      - serious
-     - Not fixed in this landing: each inner node needs a small rst-gated nmos to vss.
-     - Rows ``monotonic_typ`` and ``monotonic`` (``tdc_sweep``), open in ``signoff/pending``.
+     - Fixed with a clamp nmos on each inner stack node (see N4).
+     - Rows ``monotonic_typ`` and ``monotonic`` (``tdc_sweep``).
    * - V1
      - The model's front end was first the stage-1 table on the stage inputs with the pair
        as an offset, but the input pair passes only 85 to 87 % of Tin within +-15 ps, so the
@@ -284,3 +285,79 @@ not built, and the part is listed in ``signoff/pending``.
        conversions, and takes the latency only from conversions a quarter tap or more from
        every threshold.
      - ``model`` bench (quantizer run); ``tests/model_quantizer.test``.
+   * - N1
+     - At slow_hot 5 of 24 conversions in a fixed-seed random order within +-10 ps read more
+       than one code from the sweep's transfer (5.47 ps read 0, -6.87 ps read 11), each after a
+       conversion near +9.5 ps. ``tdc_sweep`` converts in rising order and cannot see it.
+     - serious
+     - The cause is the input pair's arming race (N6). The reset now ends earlier (N2), the
+       stack clamps remove the first-conversion error (N4), and the random order is a bench
+       of its own. What is left is one neighbouring pair (0.05 ps apart) out of order at
+       every corner, set by the flip-flops' history; open in ``signoff/pending``.
+     - ``tdc_random`` and its row ``random_order`` (24 conversions, own seed, every corner).
+   * - N2
+     - At the slow corners rst ended 3.67 to 3.80 ns after the later input edge, 0.2 to
+       0.33 ns before the next ref edge, inside the input pair's arming race.
+     - serious
+     - sample from the line inputs and time-outs in one gate, a faster start and re-arm of
+       the reset path, completion gates cleared by rst itself, and stack clamps. rst now ends
+       3.5 to 3.75 ns after the later edge for inputs within +-10 ps, but 3.2 ns is not
+       reached and inputs near +-15 to +-20 ps still end after the next ref edge. The
+       attempts are in the design notes; open in ``signoff/pending``.
+     - Rows ``conversion_time`` and ``reset_time`` at slow_hot and slow_cold (``tdc_timing``),
+       and ``tdc_random``.
+   * - N3
+     - The pending list gave the slow corners' figures only (one case dropped), while the bench
+       showed a wrong sign at +20 ps and several cases not converted at all.
+     - serious
+     - Every pending reason now names the worst consequence that its bench shows.
+     - ``signoff/pending``, printed by CI.
+   * - N4
+     - ``monotonic_typ``, once met, was pending again: the first conversion after reset read
+       one code high because the slow stacks' inner nodes float.
+     - serious
+     - Each inner stack node has a small nmos to vss gated by the buffer's own node x, so it
+       is held at vss whenever the buffer is idle (gating by rst let later edges couple into
+       the released nodes). The first conversion now matches a later one within 0.01 ps at
+       the input; the stack units were widened to restore Tv.
+     - Rows ``monotonic_typ`` and ``monotonic`` (``tdc_sweep``, from its first conversion),
+       and ``tdc_random``, whose first conversion is at -5.22 ps.
+   * - N5
+     - ``reset_time`` took the last edge of rst, sample and the stage outputs only, so it
+       could read low.
+     - serious
+     - ``tdc_timing`` takes the last crossing of 157 nodes (every latch, latch input, vernier
+       buffer inner node, completion node, input-pair node, tap, launch node and delay-line
+       flip-flop node) and checks each against its idle level at the next ref edge. The
+       drawn stages label their inner nets, so the extracted netlists keep the names.
+     - Row ``reset_time``; the bench prints each case's block times and its last node.
+   * - N6
+     - At slow_hot the code depended on the conversion before it.
+     - serious
+     - Shown in a saved run (+9.5 ps followed by -6.87 ps, design notes): after the long
+       conversion rst ended 98 ps before the next ref edge, the arm latch set 85 ps after rst,
+       and the set gates fired 53 ps late and out of order, so -6.96 ps reached stage 1 as
+       +43 ps. Mended as far as the reset now ends earlier (N2).
+     - ``tdc_random`` at slow_hot and slow_cold.
+   * - N7
+     - No caught circuit fault moves a figure of the model; the half-width tap escapes.
+     - serious
+     - Not addressed yet; the half-width tap stays a listed escape.
+     - Listed in ``signoff/pending`` (``zaptimeamp:faults:half_width_tap``).
+   * - N8
+     - Stage 1's output range is the same at every corner while Tv2 follows the gates, so x2
+       reached 0.63 and the flatness 37 % at fast_cold.
+     - serious
+     - Not addressed yet. With the resized stacks the fast_cold flatness is 26 %.
+     - Row ``gain_flatness`` at fast_cold, open in ``signoff/pending``, and the crossings.
+   * - N9
+     - CI took 45 minutes against an aim of 30.
+     - minor
+     - Not addressed yet; the new random-order bench adds four runs.
+     - CI wall time, recorded in the design notes.
+   * - N10
+     - No document said that the converter needs no stability or start-up check.
+     - minor
+     - The datasheet says it: there is no feedback amplifier and no self-biased block, and
+       every converter bench starts from zero at power-up with rst_n low.
+     - Datasheet, "Using it".

@@ -55,15 +55,15 @@ proc model::corner_file {folder} {
     close $channel
 }
 
-# Runs one deck of benches/model in a folder of its own and returns its output.
-proc model::run_deck {folder deck tins} {
+# Starts one deck of benches/model in a folder of its own, for spice::finish.
+proc model::start_deck {folder deck tins} {
     variable root
     file mkdir $folder
     spice::init $folder
     corner_file $folder
     stimulus $folder $deck $tins
     file copy -force [file join $root benches model $deck.sp] $folder
-    return [spice::run $folder $deck.sp]
+    return [spice::start $folder $deck.sp]
 }
 
 # Rows "TAG k value..." of a run's output, one for each conversion in order.
@@ -175,10 +175,9 @@ proc model::zero_crossing {table} {
 # Front end (input pair and stage 1): its input-referred offset, the pair's delay, the
 # stage-1 table against Tin at the pins less that offset, and Tout2 at the gain points.
 # Times are in ps from the start of each conversion's window, negative where missing.
-proc model::front_end {folder} {
+proc model::front_end {text} {
     variable front_end_tins
     variable decided_ps
-    set text [run_deck $folder front_end $front_end_tins]
     set rows [lrange [rows $text front_end_point 10 [expr {[llength $front_end_tins] + 1}]] 1 end]
     set points {}
     set delays {}
@@ -217,9 +216,8 @@ proc model::front_end {folder} {
     return $stage
 }
 
-proc model::stage2 {folder} {
+proc model::stage2 {text} {
     variable stage2_tins
-    set text [run_deck $folder stage2 $stage2_tins]
     set rows [lrange [rows $text stage2_run_point 6 [expr {[llength $stage2_tins] + 1}]] 1 end]
     set points {}
     foreach nominal $stage2_tins row $rows {
@@ -405,9 +403,15 @@ proc model::main {} {
     set folder $::env(SIGNOFF_DIR)
     uplevel #0 [list source [file join $::root scripts model_quantizer.tcl]]
 
-    set front [front_end [file join $folder front_end]]
-    set stage2 [stage2 [file join $folder stage2]]
+    # The three block runs are independent, so the front end and stage 2 run beside
+    # the quantizer's rounds.
+    variable front_end_tins
+    variable stage2_tins
+    set front_run [start_deck [file join $folder front_end] front_end $front_end_tins]
+    set stage2_run [start_deck [file join $folder stage2] stage2 $stage2_tins]
     set quantizer [quantizer::measure [file join $folder quantizer]]
+    set front [front_end [spice::finish $front_run]]
+    set stage2 [stage2 [spice::finish $stage2_run]]
     set params [file join $folder model_params.txt]
     write_params $params $::env(SIGNOFF_CORNER) $front $stage2 $quantizer
 
@@ -444,6 +448,7 @@ proc model::main {} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch model::main message]} {
+        spice::stop_all
         puts stderr "model_bench: $message"
         exit 1
     }

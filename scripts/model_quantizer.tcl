@@ -36,6 +36,9 @@ namespace eval quantizer {
     variable tq_tolerance 2.0
 
     variable bits 15
+
+    # ngspice runs side by side for each round, one thread each
+    variable runs_at_once 3
 }
 
 # stimulus
@@ -379,23 +382,54 @@ proc quantizer::search {simulate} {
 
 # ngspice
 
-# Runs one deck of conversions at tqs in its own folder under folder, with the lead first.
+# Ascending tqs cut into at most count runs of about equal length, in order
+proc quantizer::chunks {tqs count} {
+    if {$count < 1} {
+        error "cannot cut Tq into $count runs"
+    }
+    set total [llength $tqs]
+    set count [expr {min($count, $total)}]
+    set pieces {}
+    set from 0
+    for {set index 1} {$index <= $count} {incr index} {
+        set to [expr {($total * $index) / $count}]
+        lappend pieces [lrange $tqs $from [expr {$to - 1}]]
+        set from $to
+    }
+    return $pieces
+}
+
+# Runs the conversions at tqs through the deck and returns their observations. The
+# ascending tqs are cut into runs_at_once runs that ngspice simulates side by side, each
+# in a folder of its own and each with the lead conversion first, so every run starts
+# from all taps at zero and steps upwards, as the whole sweep would.
 proc quantizer::simulate {folder name tqs} {
     variable deck
     variable coarse_from
-    set run [file join $folder $name]
-    file delete -force $run
-    spice::init $run
+    variable runs_at_once
     lassign [spice::corner_files] header netlist
-    set channel [open [file join $run corner.spice] w]
-    puts $channel "* corner models and cells\n.include $header\n.include $netlist"
-    close $channel
-    set channel [open [file join $run stimulus.spice] w]
-    puts -nonewline $channel [stimulus [concat [list $coarse_from] $tqs]]
-    close $channel
-    file copy $deck [file join $run quantizer.sp]
-    set text [spice::run $run quantizer.sp]
-    return [observe [parse $text [expr {[llength $tqs] + 1}]] $tqs]
+    set started {}
+    set part 0
+    foreach piece [chunks $tqs $runs_at_once] {
+        set run [file join $folder $name-[incr part]]
+        file delete -force $run
+        spice::init $run
+        set channel [open [file join $run corner.spice] w]
+        puts $channel "* corner models and cells\n.include $header\n.include $netlist"
+        close $channel
+        set channel [open [file join $run stimulus.spice] w]
+        puts -nonewline $channel [stimulus [concat [list $coarse_from] $piece]]
+        close $channel
+        file copy $deck [file join $run quantizer.sp]
+        lappend started [list $piece [spice::start $run quantizer.sp]]
+    }
+    set observations {}
+    foreach run $started {
+        lassign $run piece handle
+        set text [spice::finish $handle]
+        lappend observations {*}[observe [parse $text [expr {[llength $piece] + 1}]] $piece]
+    }
+    return $observations
 }
 
 proc quantizer::measure {folder} {

@@ -1,6 +1,8 @@
 # ngspice runs inside a command bench, shared by the model bench's parts
 
-namespace eval spice {}
+namespace eval spice {
+    variable running {}
+}
 
 # The command bench runs outside signoff's own simulation folder, so every
 # run folder gets the kit's device libraries and one solver thread itself.
@@ -35,26 +37,67 @@ proc spice::corner_files {} {
     return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
 }
 
-# Runs one deck in batch mode in its own folder and returns its output.
-# Any ngspice error voids the run, as it does in signoff's own benches, except a
-# measure that finds no edge: the decks preset each time to -1 and the caller
-# decides whether that conversion may miss.
-proc spice::run {folder deck} {
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder \
-        [file tail $deck] > $log 2>@1} message]
-    set channel [open $log r]
-    set text [read $channel]
+# Starts one deck in batch mode in its own folder, in the background, and returns a
+# handle for spice::finish. The exit status is written to a file of its own once
+# ngspice has ended, so the caller can wait for several runs at once.
+proc spice::start {folder deck} {
+    variable running
+    set name [file rootname [file tail $deck]]
+    set status [file join $folder $name.status]
+    file delete -force $status $status.part
+    set pid [exec sh -c {cd "$1" && ngspice -b "$2" > "$3.log" 2>&1; echo $? > "$3.status.part"; mv "$3.status.part" "$3.status"} \
+        sh $folder [file tail $deck] $name &]
+    lappend running $pid
+    return [list $folder $deck $pid]
+}
+
+# Waits for a run that spice::start began and returns its output. Any ngspice error
+# voids the run, as it does in signoff's own benches, except a measure that finds no
+# edge: the decks preset each time to -1 and the caller decides whether that
+# conversion may miss.
+proc spice::finish {handle} {
+    variable running
+    lassign $handle folder deck pid
+    set name [file rootname [file tail $deck]]
+    set status [file join $folder $name.status]
+    set log [file join $folder $name.log]
+    while {![file exists $status]} {
+        after 250
+    }
+    set running [lsearch -all -inline -not -exact $running $pid]
+    set channel [open $status r]
+    set code [string trim [read $channel]]
     close $channel
-    if {$status} {
-        error "ngspice failed on $deck ($message), see $log"
+    set text {}
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    if {$code ne "0"} {
+        error "ngspice failed on $deck (exit status '$code'), see $log"
     }
     set checked [join [lsearch -all -inline -not -regexp [split $text \n] {^Error: measure }] \n]
     foreach pattern {{^Error} {error:} {Transient op failed} {timestep too small}
             {simulation\(s\) aborted} {doAnalyses: }} {
-        if {[regexp -line -nocase -- $pattern $checked line]} {
+        if {[regexp -line -nocase -- "^.*(?:$pattern).*\$" $checked line]} {
             error "ngspice reported '$line' on $deck, see $log"
         }
     }
     return $text
+}
+
+# Runs one deck and returns its output.
+proc spice::run {folder deck} {
+    return [finish [start $folder $deck]]
+}
+
+# Ends every run still going, after an error elsewhere in the bench.
+proc spice::stop_all {} {
+    variable running
+    foreach pid $running {
+        catch {exec pkill -P $pid}
+        catch {exec kill $pid}
+    }
+    set running {}
 }

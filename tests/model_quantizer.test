@@ -294,4 +294,20 @@ test search-no-latency {no output moving anywhere fails} -body {
     list [catch {quantizer::search still} message] $message
 } -result {1 {no conversion outside the aperture moved an output, so no latency}}
 
+test chunks-even {fifteen probes in three runs of five, in order} -body {
+    quantizer::chunks {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 3
+} -result {{1 2 3 4 5} {6 7 8 9 10} {11 12 13 14 15}}
+
+test chunks-uneven {seven probes in three runs, none empty, nothing lost} -body {
+    quantizer::chunks {-3 -2 -1 0 1 2 3} 3
+} -result {{-3 -2} {-1 0} {1 2 3}}
+
+test chunks-few {two probes give two runs, not three} -body {
+    quantizer::chunks {-1.5 2.5} 3
+} -result {-1.5 2.5}
+
+test chunks-none {no runs at all fails} -body {
+    list [catch {quantizer::chunks {1 2} 0} message] $message
+} -result {1 {cannot cut Tq into 0 runs}}
+
 cleanupTests

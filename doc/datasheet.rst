@@ -24,7 +24,7 @@ Using it
 
 clk must rise with ref, so the rising ref edge of every cycle starts a conversion and fb
 may come up to a little more than full scale before or after it. Each input keeps its first
-rising edge until the converter resets itself, 2.4 to 3.9 ns after the later edge, so
+rising edge until the converter resets itself, 2.2 to 3.8 ns after the later edge, so
 the inputs may fall at any time in the cycle. A rising input during that reset is not
 converted. The code of the conversion started by ref edge n is registered on clk edge
 n + 2, with valid high.
@@ -95,10 +95,10 @@ Timing
      - 50 ps, 10 to 90 %
      - through 1 kohm and 10 fF, as in every bench
    * - Later input edge to settled thermometer
-     - 2.04 ns (typ), 1.37 ns (fast_cold); the bench fails at the slow corners, where the design notes give 3.24 to 3.26 ns for the cases that convert
+     - 1.97 ns (typ), 1.32 ns (fast_cold); the bench fails at the slow corners, because the case after an input beyond about +-15 ps is lost, and the cases that convert take up to 3.29 ns
      - ``tdc_timing``
    * - Later input edge to end of the internal reset
-     - 2.51 ns (typ), 2.36 ns (fast_cold); 3.93 ns at the slow corners (design notes), over the 3.5 ns limit
+     - 2.72 ns (typ), 2.47 ns (fast_cold); up to 4.0 ns at the slow corners where cases convert, over the 3.5 ns limit
      - ``tdc_timing``
    * - Conversion to code and valid out
      - two rising clk edges
@@ -161,14 +161,13 @@ What is not met, with the figure at the worst corner:
 
 * gain flatness at fast_cold (37 % against 20 %), because stage 2's offset shrinks there while
   stage 1's output at 10 ps does not;
-* offset sigma (4.29 ps against 3 ps, 30 samples at typical);
-* the LSB at slow_hot (2.79 ps), where the codes at -10 to -6 ps are erratic;
-* monotonicity, because the first conversion after reset reads one code high at typical and
-  slow_cold (the floating inner nodes of the slow vernier stacks), and the erratic codes at
-  slow_hot;
-* power at typical (1.58 mW against 1.2 mW);
-* conversion and reset time at the slow corners, where the internal reset ends too close to
-  the next ref edge and the case after Tin = -50 ps is dropped.
+* offset sigma (3.68 ps against 3 ps, 30 samples at typical);
+* power at typical (1.64 mW against 1.2 mW);
+* conversion and reset time at the slow corners: after an input beyond about +-15 ps the
+  internal reset ends after the next ref edge and the next conversion is lost, and where
+  cases convert the last internal node settles up to 4.0 ns after the later edge;
+* inputs in random order at the slow corners, where two inputs a fraction of an LSB apart at a
+  transition can read one code out of order (the flip-flops' history).
 
 Curves
 ------
@@ -191,8 +190,8 @@ The model's DNL from its code density (``model`` bench, 131072 samples a corner)
 
 .. image:: model_dnl.png
 
-Both amplifier stages as drawn (``layout/ta_stages.py``; ta_stage1 is 31.6 by 58.6 um and
-ta_stage2 31.7 by 54.6 um):
+Both amplifier stages as drawn (``layout/ta_stages.py``; ta_stage1 is 31.6 by 59.1 um and
+ta_stage2 36.9 by 55.5 um):
 
 .. image:: layout_ta_stage1.png
 
@@ -235,32 +234,31 @@ every code through the model in Icarus.
      - slow_cold
      - fast_cold
    * - DNL, codes 1 to 14 (limit 0.6 LSB)
-     - 0.118 LSB
-     - 0.145 LSB
-     - 0.141 LSB
-     - 0.143 LSB
+     - 0.190 LSB
+     - 0.121 LSB
+     - 0.124 LSB
+     - 0.127 LSB
    * - Three sigma of the DNL estimate
-     - 0.035 LSB
      - 0.036 LSB
      - 0.035 LSB
-     - 0.035 LSB
+     - 0.036 LSB
+     - 0.034 LSB
    * - Model gain against the two-stage transistor run, worst of 2, 5 and 10 ps (limit 10 %)
+     - +3.0 %
+     - -2.5 %
+     - +3.7 %
      - +4.3 %
-     - +3.1 %
-     - +9.5 %
-     - +7.1 %
    * - Model LSB, (Tin at code 15 - Tin at code 1) / 14
-     - 1.07 ps
+     - 1.09 ps
      - 1.56 ps
-     - 1.89 ps
-     - 0.84 ps
+     - 1.50 ps
+     - 0.85 ps
 
-The model's gain is furthest from the transistors' at 2 ps, where stage 2 driven alone
-has up to about 10 % more gain than inside the amplifier (slow_cold: 6.7 against 6.2 at a
-stage-2 input near 9 ps). The thresholds are those of a rising
-sweep of Tq: the flip-flops' history of 12 to 15 ps at the amplifier output (design notes)
-is not in the model, and neither is the first conversion after reset nor the erratic codes
-of the slow_hot sweep.
+These are from the ``model`` bench of the last CI run, with the stages extracted. The model
+takes stage 2's table from stage 2 driven alone, whose gain differs slightly from that of
+stage 2 inside the amplifier, which is most of the gain difference. The thresholds are those
+of a rising sweep of Tq: the flip-flops' history of 12 to 15 ps at the amplifier output
+(design notes) is not in the model.
 
 Encoder
 -------

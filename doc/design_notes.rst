@@ -4,9 +4,9 @@ Design notes
 The converter converts at every corner on the extracted amplifier stages: ``tdc_sweep``
 (``signoff run``, the two stages extracted from their layout with capacitance, every other
 block schematic) loses no conversion at any corner, and at typical it gives 16 codes over
--10 to +10 ps with none missing and an LSB of 1.15 ps. Its first conversion after reset is
-one code off (below), and at the slow corners the reset still ends too close to the next
-cycle. Every figure on this page names the run that made it and says whether the stages
+-10 to +10 ps with none missing and an LSB of 1.125 ps. The sweep is monotonic at every
+corner from its first conversion on. At the slow corners the reset still ends after the next
+ref edge when the input lies beyond about +-15 ps, so the conversion after it is lost. Every figure on this page names the run that made it and says whether the stages
 were schematic or extracted. The development runs (block benches in plain ngspice with the
 sign-off command's corner libraries) are not part of the project; the ``signoff sim`` and
 ``signoff run`` runs use the benches in ``benches/``.
@@ -14,7 +14,7 @@ sign-off command's corner libraries) are not part of the project; the ``signoff 
 Corners
 -------
 
-From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (extracted stages):
+From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (CI, extracted stages):
 
 .. list-table::
    :header-rows: 1
@@ -25,53 +25,59 @@ From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (extracted stages):
      - slow_cold
      - fast_cold
    * - gain, 1 to 10 ps (``ta_transfer``)
-     - 32.3 to 37.6
-     - 35.0 to 37.5
-     - 28.3 to 29.8
-     - 27.0 to 37.3
+     - 32.4 to 36.9
+     - 35.4 to 37.3
+     - 35.0 to 37.7
+     - 27.2 to 37.5
    * - gain_error_pct
-     - 16.2
-     - 7.2
-     - 5.3
-     - 37.0
+     - 13.6
+     - 4.8
+     - 6.9
+     - 37.1
    * - stage gains G1 / G2 (law fit)
-     - 4.88 / 6.63
-     - 4.95 / 7.10
-     - 4.64 / 6.20
-     - 4.66 / 6.07
+     - 4.22 / 7.72
+     - 4.44 / 7.85
+     - 4.68 / 7.39
+     - 3.91 / 7.06
+   * - Tv1 / Tv2 (law fit)
+     - 35.2 / 128.6 ps
+     - 39.6 / 145.4 ps
+     - 39.1 / 131.2 ps
+     - 30.8 / 57.5 ps
    * - LSB (``tdc_sweep``)
-     - 1.15 ps
-     - 2.79 ps
-     - 1.925 ps
-     - 0.875 ps
+     - 1.125 ps
+     - 1.75 ps
+     - 1.614 ps
+     - 0.857 ps
    * - code decreases / codes spanned / lost conversions
-     - 1 / 16 / 0
-     - 5 / 10 / 0
-     - 1 / 11 / 0
      - 0 / 16 / 0
+     - 0 / 13 / 0
+     - 0 / 13 / 0
+     - 0 / 16 / 0
+   * - codes counted by ``tdc_random`` (24 random inputs)
+     - 0
+     - 2
+     - 1
+     - 0
    * - power (``tdc_sweep``, for information off typical)
-     - 1.58 mW
-     - 1.27 mW
-     - 1.29 mW
-     - 1.99 mW
-   * - conversion / end of rst, worst case (``tdc_timing``)
-     - 2.04 / 2.50 ns
-     - bench fails, 3.24 / 3.93 ns where cases convert
-     - bench fails, 3.26 / 3.93 ns where cases convert
-     - 1.37 / 2.36 ns
-   * - Ttap (delay line alone, development run, schematic)
-     - 38.6 ps
-     - 61.0 ps
-     - 59.5 ps
-     - 25.8 ps
+     - 1.64 mW
+     -
+     -
+     -
+   * - conversion / last node idle, worst case (``tdc_timing``)
+     - 1.97 / 2.72 ns
+     - bench fails (cases lost), 3.28 / 3.97 ns where cases convert
+     - bench fails (cases lost), 3.29 / 4.00 ns where cases convert
+     - 1.32 / 2.47 ns
 
 At typical the cases of ``tdc_timing`` (Tin = -50, -20, -10, 0, 10, 20, 50 ps, fb missing)
-convert in 1.60 to 2.04 ns and rst ends 2.05 to 2.50 ns after the later input edge. At
-slow_hot and slow_cold they convert in 2.90 to 3.26 ns and rst ends 3.57 to 3.93 ns; the
-case after Tin = -50 ps is dropped there, because rst ends about 60 ps before the next ref
-edge and the input pair cannot arm so late. At fast_cold the gain at 10 ps is 37 % above
-its value at 2 ps: Tv2 shrinks to 74 ps while the stage-1 output at 10 ps does not, so x2
-reaches 0.63.
+convert in at most 1.97 ns and their last node is idle 2.72 ns after the later input edge. At
+slow_hot the cases after -50, -20 and +20 ps are not converted, and at slow_cold those after
+-20 and +20 ps, because rst of those cases ends after the next ref edge. Where cases convert
+at the slow corners they take up to 3.29 ns to sample, and the last node (a delay-line
+flip-flop's internal node or a line clock's arm latch) settles up to 4.0 ns after the later
+edge. At fast_cold the gain at 10 ps is 37 % above its value at 2 ps: Tv2 shrinks to 58 ps
+while the stage-1 output at 10 ps does not.
 
 The blocks at typical, from a development run of the whole converter (schematic stages of
 that time): ref to a 65 ps, stage 1 0.51 ns, stage 2 0.72 ns, the later of a2 and b2 to sample
@@ -86,8 +92,9 @@ well before it: its arm latch sets about 85 ps after rst falls at slow_hot, and 
 that comes within about 100 ps of the arm fires late. So the design target is every node back
 at idle within 3.2 ns of the later input edge at both slow corners, which leaves 0.8 ns, against
 the specification's 3.5 ns. The table gives the blocks for a conversion at Tin = +9.8 ps
-(development runs of the whole converter on the extracted stages, the same cells as the
-sign-off run; the end of rst is the one that matters to the next conversion).
+(development runs of the whole converter on the extracted stages of the present cells, with
+the encoder left out; the end of rst is the edge that matters to the next conversion). At
+slow_cold the figures are within 0.05 ns of slow_hot's.
 
 .. list-table::
    :header-rows: 1
@@ -100,42 +107,43 @@ sign-off run; the end of rst is the one that matters to the next conversion).
    * - later input edge to a (input pair)
      - 0.1 ns
      - 0.09 ns
-     - 0.09 ns
+     - 0.10 ns
      - 0.07 ns
    * - a to the later of a1 and b1 (stage 1)
      - 0.75 ns
      - 1.00 to 1.04 ns
      - 1.05 ns
-     - 0.62 ns
+     - 0.64 ns
    * - a1, b1 to the later of a2 and b2 (stage 2)
      - 1.45 ns
      - 1.28 to 1.58 ns
      - 1.65 ns
-     - 0.85 ns
+     - 1.09 ns
    * - the later of a2 and b2 to sample
      - 0.2 ns
      - 0.38 ns
-     - 0.26 ns
-     - 0.16 ns
+     - 0.27 ns
+     - 0.17 ns
    * - sample to rst
      - 0.15 ns
      - 0.33 ns
-     - 0.32 ns
+     - 0.33 ns
      - 0.21 ns
    * - rst rising to rst falling
      - 0.3 ns to every node idle
      - 0.37 ns
      - 0.36 ns
-     - 0.24 ns
+     - 0.23 ns
    * - later input edge to the end of rst
      - 
      - 3.67 to 3.80 ns
-     - 3.55 to 3.75 ns
-     - 2.25 ns
+     - 3.76 ns (3.53 ns at Tin = 0)
+     - 2.41 ns
 
-For inputs within +-10 ps rst now ends 0.25 to 0.49 ns before the next ref edge at both slow
-corners (it was 0.1 to 0.33 ns), and the random-order bench converts every input right but
-for one neighbouring pair (below). Inputs near the edge of stage 1's range (+-15 to +-20 ps)
+For inputs within +-10 ps rst now ends 0.24 to 0.51 ns before the next ref edge at both slow
+corners (it was 0.1 to 0.33 ns), and the random-order bench reads every input within one code of
+its fitted line, with two neighbouring pairs out of order at slow_hot and one at slow_cold
+(below). Inputs near the edge of stage 1's range (+-15 to +-20 ps)
 are the slowest, because a stage-1 latch is then nearly metastable and the quantizer waits for
 its time-out: their rst ends after the next ref edge, so the conversion after them is lost.
 The last nodes to settle after rst are the delay-line flip-flops' internal nodes and the
@@ -169,6 +177,13 @@ What was tried for the time, with what it gave (development runs, extracted stag
    the pulse stayed at 353 to 358 ps at both slow corners, because the width is set by the
    latch loop and the driver, not by that device. Not kept.
 
+9. Stage 2 with the clamps and its stack units at 1.05 um (3.6 um MIMs): Tv2 rose from 128 to
+   185 ps and tau2 to 755 ps at typ (``ta_transfer``, CI run), so stage 2 took 1.6 ns at
+   slow_hot and did not decide at +-100 ps of stage-1 output inside the model bench's cycle at
+   typ. Units of 1.3 um with 2.9 um MIMs bring Tv2 back to 129 ps and tau2 to 561 ps at typ
+   (two-stage gain 32.4 to 36.9), and are the present sizes; 1.4 um with 2.8 um MIMs gave a
+   gain up to 39 at typ and 41 at fast_cold. Stage 2 is still 1.65 ns at slow_hot at +9.8 ps.
+
 What limits the time now: the winning latch node of each stage must fall to about 0.35 V
 before its completion gate sees the difference, which costs about 0.4 ns in stage 1 at
 slow_hot, and rst carries about 100 fF of gate and wire, about four gate delays from sample
@@ -189,12 +204,13 @@ The longer a conversion, the later its rst ends, so the next code depended on it
 reset ending 0.25 to 0.49 ns before the next ref edge the race is gone for inputs within
 +-10 ps (``tdc_random`` at slow_hot), and it remains after inputs of +-15 to +-20 ps.
 
-The one pair that ``tdc_random`` still counts at every corner is Tin = 0.68 and 0.73 ps, 0.05 ps
-apart at the 8 to 9 transition: 0.68 ps follows 8.13 ps (therm9 was 1) and reads 9, and 0.73 ps
-follows -4.42 ps (therm9 was 0) and reads 8. At slow_cold a second pair at the 5 to 6
-transition (-4.63 and -4.43 ps) does the same. This is the flip-flops' history (below, about
-0.35 LSB), which pulls a threshold towards the previous state, so two inputs within a fraction
-of an LSB of a threshold can come out in either order. No code is more than one code off the
+What ``tdc_random`` still counts (CI run, extracted stages) are neighbouring inputs at a
+transition. Tin = 0.68 and 0.73 ps, 0.05 ps apart at the 8 to 9 transition, read 9 and 8 at
+slow_hot and slow_cold: 0.68 ps follows 8.13 ps (therm9 was 1) and reads 9, and 0.73 ps follows
+-4.42 ps (therm9 was 0) and reads 8. At slow_hot -4.63 and -4.42 ps, after 7.74 and -6.03 ps,
+read 6 and 5. Each reads towards the code of the conversion before it, which is the
+flip-flops' history (below, about 0.35 LSB), so two inputs within a fraction of an LSB of a
+threshold can come out in either order. At typ and fast_cold nothing is counted. No code is more than one code off the
 fitted line at any corner.
 
 Gain over the corners
@@ -385,7 +401,7 @@ The ``model`` bench (``signoff run`` of the converter's configuration, stages ex
 measures at each corner the front end's table (input pair and stage 1, against Tin at the
 pins), stage 2's own table and the quantizer's 15 thresholds through its flip-flops, writes
 ``model_params.txt`` and runs the model's code density in Icarus. Its thresholds, at the
-amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq):
+amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last CI run:
 
 .. list-table::
    :header-rows: 1
@@ -395,32 +411,41 @@ amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq):
      - therm9 to therm15
      - quantizer delay
    * - typ
-     - -291.3 -251.5 -212.1 -172.3 -133.4 -93.5 -56.0 -16.2
-     - 24.1 64.5 101.5 140.9 179.3 218.7 257.6
-     - 399 ps
+     - -292.7 -252.9 -214.0 -174.1 -135.7 -94.9 -57.4 -17.6
+     - 24.6 63.0 99.1 138.0 176.5 215.9 254.3
+     - 389 ps
    * - slow_hot
-     - -458.2 -395.4 -334.0 -271.2 -210.2 -146.5 -87.4 -24.1
-     - 39.1 102.4 160.5 223.4 283.4 345.2 407.1
-     - 582 ps
+     - -460.1 -397.3 -336.3 -273.5 -212.1 -148.8 -90.2 -26.0
+     - 39.1 101.5 157.3 219.1 279.6 341.5 402.0
+     - 591 ps
    * - slow_cold
-     - -439.9 -378.0 -319.0 -257.1 -197.6 -136.6 -79.5 -16.2
-     - 38.7 102.4 157.3 219.1 276.8 337.7 396.8
-     - 612 ps
+     - -441.3 -379.9 -319.9 -257.6 -198.5 -135.7 -80.4 -17.1
+     - 38.2 99.1 152.6 213.5 271.6 332.6 391.2
+     - 620 ps
    * - fast_cold
-     - -192.0 -165.7 -139.5 -112.7 -87.0 -60.2 -34.9 -9.1
-     - 13.8 39.6 64.9 91.2 116.5 142.7 169.0
-     - 259 ps
+     - -193.8 -167.6 -141.3 -115.1 -89.3 -62.1 -36.8 -10.5
+     - 14.3 39.6 64.0 89.8 115.1 141.3 167.6
+     - 273 ps
 
-The model's DNL is 0.118, 0.145, 0.141 and 0.143 LSB (typ, slow_hot, slow_cold, fast_cold),
+The model's DNL is 0.190, 0.121, 0.124 and 0.127 LSB (typ, slow_hot, slow_cold, fast_cold),
 each with a three-sigma estimate error of 0.035 to 0.036 LSB from 131072 samples, and its
-gain is 4.3, 3.1, 9.5 and 7.1 % above the two-stage transistor run, worst at 2 ps. At the
-slow corners stage 1 never flags within the front end's +-80 ps, so its flag limit is put at
-+-160 ps and stage 2 flags the range there (at 201 ps of stage-1 output).
+gain differs from the two-stage transistor run by +3.0, -2.5, +3.7 and +4.3 %, worst at
+2 ps. Its LSB is 1.085, 1.561, 1.504 and 0.849 ps. At the slow corners stage 1 never flags
+within the front end's +-80 ps, so its flag limit is put at +-160 ps and stage 2 flags the
+range there (at 139 ps of stage-1 output).
+
+Each quantizer bisection round is cut into three ascending runs that ngspice simulates side
+by side, and each run starts with the lead conversion at -600 ps, so every probe follows a
+lower Tq, as in one long ascending run. At typical this gave the same 15 thresholds to
+0.0001 ps as one run a round (``signoff sim``, the two versions of the bench on the same
+cells), and a quantizer delay of 388.8 ps against 390.2 ps, because the probes that follow
+the lead start from all taps at zero.
 
 With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about
 +15 ps and those of therm13 and therm15 by 2 to 6 ps at typical (``signoff sim`` on a patched
-copy), and the model's DNL reads 0.41, 0.49, 0.40 and 0.45 LSB. The tap's weak
+copy of the cells of the first landing), and the model's DNL reads 0.416, 0.429, 0.438 and
+0.411 LSB (the fault's run in the last CI, present cells). The tap's weak
 cross-coupling to the other chain pulls its r node up with the other chain's f edge, which
 holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and escapes
 ``model_dnl``. It is kept as a listed escape.
@@ -428,65 +453,56 @@ holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and esc
 CPU time
 --------
 
-One ngspice thread, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of each
-input edge. The times below are the wall time of each run in the last ``signoff run`` of the
-converter's configuration (extracted stages, eight runs at once on 8 cores, so close to their
-CPU time), and of the stage decks run alone.
+One ngspice thread a run, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of
+each input edge. The times below are the wall time of each run in the last CI run (``.ci/run``
+on a clean clone, 8 cores). Up to eight benches run at once and the model bench runs up to
+five ngspice processes of its own, so the machine was oversubscribed for the first ten
+minutes and the times are somewhat above each run's CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corners
-     - Time a run
+     - Time a run (typ, slow_hot, slow_cold, fast_cold)
      - Per simulated ns
    * - ``tdc_sweep`` (81 conversions, 337 ns)
-     - typ, slow_hot, slow_cold, fast_cold
-     - 1208, 1089, 1220, 1371 s
-     - 3.2 to 4.1 s
+     - 1375, 1302, 1386, 1473 s
+     - 3.9 to 4.4 s
    * - ``tdc_timing`` (109 ns)
-     - the same
-     - 386, 357, 388, 464 s
-     - 3.3 to 4.3 s
+     - 394, 501, 557, 434 s
+     - 3.6 to 5.1 s
+   * - ``tdc_random`` (24 conversions and two clocks, 105 ns)
+     - 346, 324, 321, 357 s
+     - 3.0 to 3.4 s
    * - ``ta_transfer`` (129 ns)
-     - the same
-     - 169, 148, 156, 201 s
-     - 1.1 to 1.6 s
+     - 88, 81, 95, 95 s
+     - 0.6 to 0.7 s
    * - ``ta_offset`` (one sample, 3 to 5 conversions)
-     - typ, 30 samples
-     - about 17 s each
+     - about 12 s each, 30 samples at typ
      -
    * - ``ta_noise``
-     - the same four
-     - 23 to 33 s
+     - 10 to 12 s
      -
-   * - ``stage1_gain`` (9 ns), ``stage2_gain`` (13.5 ns), with extraction
-     - typ
-     - 10 s, 12 s
-     - about 1 s
-   * - ``model`` (front end 121 ns, stage 2 121 ns, quantizer about 130 conversions of 3.1 ns,
-       then 131072 model conversions in Icarus)
-     - the same four
-     - 8.8 min at typical run alone (quantizer 6.5 min), 10 to 13 min in CI
+   * - ``model`` (front end 121 ns and stage 2 121 ns beside the quantizer's 8 rounds of
+       three runs, about 140 conversions of 3.1 ns in all, then 131072 model conversions in
+       Icarus)
+     - 364, 343, 370, 372 s
      - about 1 s (delay line alone), 1.1 to 1.6 s (front end)
-   * - ``encoder_bench``, ``encoder_reset``, ``encoder_flow``
-     - none (logic)
-     - 1.3 s, 0.6 s, about 1 min (2 cores)
-     -
 
-CI (``.ci/run`` in a clean clone: the encoder library, both layouts, lint, the tests, and
-``signoff run`` on the two stage configurations and the converter's, with its 30 offset
-samples, the model bench, the logic benches and three faults) took 2708 s (45 minutes) of
-wall time on 8 cores, against 1594 s before the model was added (a first run, with other
-simulations sharing the machine, took 3299 s). The converter's rows took 1492 s, set by the
-four sweeps of 18 to 23 minutes each, and its faults 1182 s, because the
-sign-off command runs a fault's row two corners at a time and the half-width tap fault runs
-the model bench (10 to 13 minutes a corner in CI) at all four. The quantizer's bisection is
-most of the model bench: about 130 conversions of the delay line at 3 s each. Looser solver
-settings (reltol 1e-3, six rounds to 1 ps) cut it to 4.2 minutes at typical but moved the
-thresholds by up to 5.4 ps (five of them by more than 3 ps), so they were not taken. The whole converter costs 3.2 to 4.1 s of
-CPU a simulated ns against a target of 2 s. The delay line (about 500 MOS on two
-complementary chains a line and 34 flip-flop loads) is the largest part.
+The model bench alone at typical takes 182 s of wall time and 568 s of CPU (``signoff sim``),
+against 453 s of both before its runs went side by side: the lead conversion of each extra
+run and ngspice's start-up cost about 25 % more CPU, for a bench that is 2.5 times shorter.
+
+CI took 2058 s (34 minutes) of wall time on 8 cores: under a minute to build and test,
+about 20 s for the two stage configurations, 1571 s for the converter's rows, set by the
+four sweeps of 22 to 25 minutes, and 449 s for its three faults, the longest being the
+half-width tap's model bench at every corner, two at a time. The landing run before the
+model bench went side by side took 5246 s, with the model bench at 10 to 13 minutes a corner.
+The whole converter costs 3.0 to 5.1 s of CPU a simulated ns against a target of 2 s. The
+delay line (about 500 MOS on two complementary chains a line and 34 flip-flop loads) is the
+largest part. Looser solver settings for the quantizer (reltol 1e-3, six rounds to 1 ps) cut the model
+bench from 8.8 to 4.2 minutes at typical on the cells of the first landing, but moved the
+thresholds by up to 5.4 ps, so they were not taken.
 
 Step halving
 ------------

@@ -76,8 +76,8 @@ not built, and the part is listed in ``signoff/pending``.
      - A planted tap inverter at twice the width gave a DNL of only 0.45 to 0.55 LSB, under
        the limit, so the fault escaped.
      - serious
-     - The planted tap is at half width. Measured on the model bench it reads only 0.40 to
-       0.49 LSB over the four corners, because the tap's weak cross-coupling to the other
+     - The planted tap is at half width. Measured on the model bench it reads only 0.41 to
+       0.44 LSB over the four corners, because the tap's weak cross-coupling to the other
        chain holds its threshold shift to about 15 ps, so the fault still escapes.
      - Fault ``half_width_tap`` run on row ``model_dnl`` in every ``signoff run``; listed in
        ``signoff/pending`` as an escape.
@@ -300,8 +300,9 @@ not built, and the part is listed in ``signoff/pending``.
        0.33 ns before the next ref edge, inside the input pair's arming race.
      - serious
      - sample from the line inputs and time-outs in one gate, a faster start and re-arm of
-       the reset path, completion gates cleared by rst itself, and stack clamps. rst now ends
-       3.5 to 3.75 ns after the later edge for inputs within +-10 ps, but 3.2 ns is not
+       the reset path, completion gates cleared by rst itself, and stack clamps. rst still
+       ends 3.53 to 3.76 ns after the later edge for inputs within +-10 ps, because stage 2
+       (1.65 ns at slow_hot) ate what the sample path saved; 3.2 ns is not
        reached and inputs near +-15 to +-20 ps still end after the next ref edge. The
        attempts are in the design notes; open in ``signoff/pending``.
      - Rows ``conversion_time`` and ``reset_time`` at slow_hot and slow_cold (``tdc_timing``),
@@ -348,12 +349,18 @@ not built, and the part is listed in ``signoff/pending``.
      - Stage 1's output range is the same at every corner while Tv2 follows the gates, so x2
        reached 0.63 and the flatness 37 % at fast_cold.
      - serious
-     - Not addressed yet. With the resized stacks the fast_cold flatness is 26 %.
+     - Not addressed yet. With the clamped and resized stacks the fast_cold flatness is
+       37 % (CI, extracted stages).
      - Row ``gain_flatness`` at fast_cold, open in ``signoff/pending``, and the crossings.
    * - N9
      - CI took 45 minutes against an aim of 30.
      - minor
-     - Not addressed yet; the new random-order bench adds four runs.
+     - The random-order bench added four runs and CI grew to 87 minutes. The model bench
+       took 10 to 13 minutes a corner and runs again at every corner, two at a time, for the
+       planted half-width tap. It now runs its three block decks side by side and
+       each bisection round of the quantizer as three runs at once: 6 minutes a corner in
+       CI, and CI took 34 minutes on 8 cores. The aim of 30 is not met; the four sweeps of
+       22 to 25 minutes set the floor.
      - CI wall time, recorded in the design notes.
    * - N10
      - No document said that the converter needs no stability or start-up check.

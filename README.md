@@ -21,46 +21,53 @@ for an input LSB near 1.2 ps. A SystemVerilog encoder, cosimulated in ngspice, m
 The converter converts at every corner with both amplifier stages drawn and extracted, its
 real-number model agrees with the transistors, and the encoder passes its testbench, reset
 test and the stock flow. The datasheet (`doc/datasheet.rst`) has the ports, timing, results
-and curves. The converter's first conversion after reset is one code off, the reset still ends too close to the next
-cycle at the slow corners, the gain expands too much at fast_cold, and offset and power are
-over their limits. The figures below are from `signoff run` on `signoff/zaptimeamp.toml`:
-both amplifier stages are simulated from their extracted layout (capacitance only), every
-other block from its schematic.
+and curves. The sweep is now monotonic with no missing code at every corner, including its
+first conversion after reset, and inputs in random order convert within one code of a
+straight line at every corner. Still open: at the slow corners the reset ends after the next
+ref edge when the input lies beyond about +-15 ps, so the conversion after such an input is
+lost, and neighbouring inputs a fraction of an LSB apart can come out one code out of order
+there; the gain expands too much at fast_cold, and offset and power are over their limits.
+The figures below are from `signoff run` on `signoff/zaptimeamp.toml` in CI: both amplifier
+stages are simulated from their extracted layout (capacitance only), every other block from
+its schematic.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| Two-stage gain, 1 to 10 ps | 20 to 60 | 32.3 to 37.6 | 35.0 to 37.5 | 28.3 to 29.8 | 27.0 to 37.3 | `ta_transfer`, extracted |
-| Gain against its 2 ps value | at most 20 % | 16.2 % | 7.2 % | 5.3 % | 37.0 % | `ta_transfer`, extracted |
-| Input LSB | 0.8 to 2.0 ps | 1.15 ps | 2.79 ps | 1.925 ps | 0.875 ps | `tdc_sweep`, extracted |
-| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 1, 0, 16 | 5, 0, 10 | 1, 0, 11 | 0, 0, 16 | `tdc_sweep`, extracted |
+| Two-stage gain, 1 to 10 ps | 20 to 60 | 32.4 to 36.9 | 35.4 to 37.3 | 35.0 to 37.7 | 27.2 to 37.5 | `ta_transfer`, extracted |
+| Gain against its 2 ps value | at most 20 % | 13.6 % | 4.8 % | 6.9 % | 37.1 % | `ta_transfer`, extracted |
+| Input LSB | 0.8 to 2.0 ps | 1.125 ps | 1.75 ps | 1.614 ps | 0.857 ps | `tdc_sweep`, extracted |
+| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 13 | 0, 0, 13 | 0, 0, 16 | `tdc_sweep`, extracted |
 | Conversions lost of 81 (own row) | 0 | 0 | 0 | 0 | 0 | `tdc_sweep`, extracted |
-| Power at 250 MS/s | at most 1.2 mW at typ | 1.58 mW | 1.27 mW | 1.29 mW | 1.99 mW | `tdc_sweep`, extracted |
-| Conversion / end of rst, worst case | at most 3.5 ns at slow | 2.04 / 2.50 ns | bench fails (one case dropped); 3.24 / 3.93 ns | bench fails (one case dropped); 3.26 / 3.93 ns | 1.37 / 2.36 ns | `tdc_timing`, extracted |
-| Offset sigma, 30 samples | at most 3 ps | 4.29 ps | | | | `ta_offset`, extracted |
-| Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.75 to 5.31 / 0.80 to 1.81 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
-| Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 5.95 to 6.89 / -0.42 to -0.20 ps | | | | `stage2_gain` (`signoff/ta_stage2.toml`), extracted |
-| Model DNL, code density | at most 0.6 LSB | 0.118 LSB | 0.145 LSB | 0.141 LSB | 0.143 LSB | `model`, model from extracted-stage runs |
-| Model gain against the two-stage transistor run | within 10 % | 4.3 % | 3.1 % | 9.5 % | 7.1 % | `model`, model against extracted stages |
+| Codes out of order or off the line, 24 random inputs (own row) | 0 | 0 | 2 | 1 | 0 | `tdc_random`, extracted |
+| Power at 250 MS/s | at most 1.2 mW at typ | 1.64 mW | | | | `tdc_sweep`, extracted |
+| Conversion / last node idle, worst case | at most 3.5 ns at slow | 1.97 / 2.72 ns | bench fails (cases lost); 3.28 / 3.97 ns | bench fails (cases lost); 3.29 / 4.00 ns | 1.32 / 2.47 ns | `tdc_timing`, extracted |
+| Offset sigma, 30 samples | at most 3 ps | 3.68 ps | | | | `ta_offset`, extracted |
+| Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.11 to 4.86 / -0.08 to 0.43 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
+| Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 6.81 to 7.76 / -0.29 to -0.17 ps | | | | `stage2_gain`, extracted |
+| Model DNL, code density | at most 0.6 LSB | 0.190 LSB | 0.121 LSB | 0.124 LSB | 0.127 LSB | `model`, model from extracted-stage runs |
+| Model gain against the two-stage transistor run | within 10 % | +3.0 % | -2.5 % | +3.7 % | +4.3 % | `model`, model against extracted stages |
 | Encoder testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | `encoder_bench`, `encoder_reset`, Icarus |
 | Encoder flow: route violations, worst setup / hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 0.070 / 0.067 ns | | | | `encoder_flow`, routed netlist |
 
-The first conversion after reset reads one code high at -10 ps (typical and slow_cold),
-because the inner nodes of the slow vernier stacks float and start from a different voltage
-after power-up than after a conversion. At slow_hot the codes at -10 to -6 ps are erratic.
-At the slow corners one `tdc_timing` case is dropped: rst ends about 60 ps before the next ref
-edge after the -50 ps case. `doc/design_notes.rst` has the corner table, the timeline, the
-gain over the corners, the offset's contributors, the layout, the crossings and every design
-failure met, and `doc/error_budget.rst` the split of the DNL and offset limits with what was
-measured against each. Every row of the specification that is not met, and the planted fault that
-escapes (a line_p tap at half width moves the model's DNL only to 0.40 to 0.49 LSB), is listed
-in `signoff/pending` with its reason. The last CI run on a clean clone took
-45 minutes of wall time on 8 cores (the model bench and its fault added 19 minutes); it ended
-SIGNOFF PASS for both stage configurations and SIGNOFF OPEN for the converter.
+At the slow corners `tdc_timing` loses the cases that follow -50, -20 and +20 ps (slow_hot)
+and -20 and +20 ps (slow_cold): an input near the edge of stage 1's range leaves a stage-1 latch nearly
+metastable and the quantizer waits for its time-out, so rst ends after the next ref edge. For
+inputs within +-10 ps rst ends 0.24 to 0.51 ns before the next ref edge, and the code no
+longer depends on the conversion before it, except for the flip-flops' history of about
+0.35 LSB at a transition. `doc/design_notes.rst` has the timeline per block against its
+targets with every attempt, the saved run that shows how the code came to depend on the
+conversion before it, the corner table, the gain over the corners, the offset's
+contributors, the layout and every design failure met, and `doc/error_budget.rst` the split
+of the DNL and offset limits. Every row of the specification that is not met, and the
+planted fault that escapes (a line_p tap at half width), is listed in `signoff/pending` with
+its reason and the worst consequence its bench shows. The last CI run on a clean clone took
+2058 s (34 minutes) of wall time on 8 cores; it ended SIGNOFF PASS for both stage configurations
+and SIGNOFF OPEN for the converter.
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
 deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):
 
-| ta_stage1 (31.6 x 58.6 um, 1852 um2, 239 fF of wiring) | ta_stage2 (31.7 x 54.6 um, 1730 um2, 234 fF of wiring) |
+| ta_stage1 (31.6 x 59.1 um, 1869 um2) | ta_stage2 (36.9 x 55.5 um, 2045 um2) |
 |---|---|
 | ![ta_stage1](doc/layout_ta_stage1.png) | ![ta_stage2](doc/layout_ta_stage2.png) |
 

@@ -37,10 +37,10 @@ test: cosim
 stimulus:
 	$(TCLSH) benches/gen_stimulus.tcl tdc_sweep -release 2.0 -10:0.25:10 > benches/stimulus/tdc_sweep.spice
 	$(TCLSH) benches/gen_stimulus.tcl tdc_timing -release 3.5 -pulse 47.5:50.0 -pulse 67.1:68.8 \
-		-pulse 87.3:89.0 -lead 2 -trail 17 -50 -20 -10 0 10 20 50 none > benches/stimulus/tdc_timing.spice
+		-pulse 87.3:89.0 -warmup 2 -trail 17 -50 -20 -10 0 10 20 50 none > benches/stimulus/tdc_timing.spice
 	$(TCLSH) benches/gen_stimulus.tcl tdc_random -release 2.0 -trail 0 -clocks 2 -random 24:2503:10 > benches/stimulus/tdc_random.spice
 	$(TCLSH) benches/gen_stimulus.tcl ta_transfer -rst 3.05:250 -trail 0 -15:1:15 > benches/stimulus/ta_transfer.spice
-	$(TCLSH) benches/gen_stimulus.tcl ta_offset -rst 2.5:150 -lead 0 -trail 0 tin > benches/stimulus/ta_offset.spice
+	$(TCLSH) benches/gen_stimulus.tcl ta_offset -rst 2.5:150 -warmup 0 -trail 0 tin > benches/stimulus/ta_offset.spice
 
 signoff: cosim layout
 	signoff run signoff/zaptimeamp.toml

@@ -3,7 +3,7 @@
 
 proc usage {} {
     puts stderr "usage: gen_stimulus.tcl NAME (-release NS \[-pulse FROM_NS:TO_NS\]... | -rst DELAY_NS:WIDTH_PS)"
-    puts stderr "       \[-lead N\] \[-trail N\] \[-fine PS\] \[-busy FROM_PS:TO_PS:STEP_PS\] \[-random COUNT:SEED:SPAN_PS\] \[-clocks N\] TIN_PS..."
+    puts stderr "       \[-warmup N\] \[-trail N\] \[-fine PS\] \[-busy FROM_PS:TO_PS:STEP_PS\] \[-random COUNT:SEED:SPAN_PS\] \[-clocks N\] TIN_PS..."
     exit 2
 }
 
@@ -35,7 +35,7 @@ set bench [lindex $argv 0]
 set release {}
 set pulses {}
 set rst {}
-set lead 1
+set warmup 1
 set trail 2
 set fine 2
 set busy {}
@@ -61,7 +61,7 @@ while {[regexp {^-[a-z]+$} [lindex $arguments 0]]} {
             }
             set rst [list [expr {$delay * 1e-9}] [expr {$width * 1e-12}]]
         }
-        -lead { set lead [number $value "lead count"] }
+        -warmup { set warmup [number $value "warmup count"] }
         -trail { set trail [number $value "trail count"] }
         -fine { set fine [number $value "breakpoint step"] }
         -clocks { set clocks [number $value "clock cycle count"] }
@@ -122,7 +122,7 @@ if {$random ne {}} {
     }
     lappend listed {*}$drawn
 }
-set tins [concat [lrepeat $lead 0] $listed [lrepeat $trail 0] [lrepeat $clocks clock]]
+set tins [concat [lrepeat $warmup 0] $listed [lrepeat $trail 0] [lrepeat $clocks clock]]
 set cycles [llength $tins]
 set stop [expr {$first + $cycles * $period}]
 

@@ -435,11 +435,11 @@ within the front end's +-80 ps, so its flag limit is put at +-160 ps and stage 2
 range there (at 139 ps of stage-1 output).
 
 Each quantizer bisection round is cut into three ascending runs that ngspice simulates side
-by side, and each run starts with the lead conversion at -600 ps, so every probe follows a
+by side, and each run starts with a warm-up conversion at -600 ps, so every probe follows a
 lower Tq, as in one long ascending run. At typical this gave the same 15 thresholds to
 0.0001 ps as one run a round (``signoff sim``, the two versions of the bench on the same
 cells), and a quantizer delay of 388.8 ps against 390.2 ps, because the probes that follow
-the lead start from all taps at zero.
+the warm-up conversion start from all taps at zero.
 
 With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about
@@ -490,7 +490,7 @@ minutes and the times are somewhat above each run's CPU time.
      - about 1 s (delay line alone), 1.1 to 1.6 s (front end)
 
 The model bench alone at typical takes 182 s of wall time and 568 s of CPU (``signoff sim``),
-against 453 s of both before its runs went side by side: the lead conversion of each extra
+against 453 s of both before its runs went side by side: the warm-up conversion of each extra
 run and ngspice's start-up cost about 25 % more CPU, for a bench that is 2.5 times shorter.
 
 CI took 2058 s (34 minutes) of wall time on 8 cores: under a minute to build and test,

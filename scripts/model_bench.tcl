@@ -32,13 +32,13 @@ namespace eval model {
     variable reset_ps 500.0
 }
 
-# Stimulus for one run: the sources, the breakpoints and the loop's length. A lead
+# Stimulus for one run: the sources, the breakpoints and the loop's length. A warm-up
 # conversion at Tin = 0 comes first and is not used, because the first conversion after
 # power-up starts from other internal levels than every later one (design notes).
 proc model::stimulus {folder name tins} {
     variable root
     set text [exec [info nameofexecutable] [file join $root benches gen_stimulus.tcl] \
-        $name -rst 3.05:250 -lead 1 -trail 0 {*}$tins]
+        $name -rst 3.05:250 -warmup 1 -trail 0 {*}$tins]
     set conversions [expr {[llength $tins] + 1}]
     set channel [open [file join $folder stimulus.spice] w]
     puts $channel $text

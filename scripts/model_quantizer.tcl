@@ -214,18 +214,18 @@ proc quantizer::parse {text count} {
 
 # Observations from one run, one a Tq: nominal and measured Tq, the bits, the latency from
 # the later input edge to the last output settled before rst (ps, empty where none moved),
-# and the number of bits that resolved late. The first conversion of every run is the lead,
+# and the number of bits that resolved late. The first conversion of every run is a warm-up conversion,
 # which must read all zeros, so every run starts from the history of an ascending sweep.
 proc quantizer::observe {conversions tqs} {
     variable bits
     variable tq_tolerance
 
     if {[llength $conversions] != [llength $tqs] + 1} {
-        error "[llength $conversions] conversions for [llength $tqs] Tq values and the lead"
+        error "[llength $conversions] conversions for [llength $tqs] Tq values and the warm-up conversion"
     }
     set previous [lindex $conversions 0 8]
     if {$previous ne [lrepeat $bits 0]} {
-        error "lead conversion read [join $previous {}], all zeros expected"
+        error "warm-up conversion read [join $previous {}], all zeros expected"
     }
     set observations {}
     foreach conversion [lrange $conversions 1 end] nominal $tqs {
@@ -401,7 +401,7 @@ proc quantizer::chunks {tqs count} {
 
 # Runs the conversions at tqs through the deck and returns their observations. The
 # ascending tqs are cut into runs_at_once runs that ngspice simulates side by side, each
-# in a folder of its own and each with the lead conversion first, so every run starts
+# in a folder of its own and each with the warm-up conversion first, so every run starts
 # from all taps at zero and steps upwards, as the whole sweep would.
 proc quantizer::simulate {folder name tqs} {
     variable deck

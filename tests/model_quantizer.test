@@ -109,7 +109,7 @@ proc crossings {text name} {
     return $result
 }
 
-# deck output of a run at typical, the lead and Tq = -100, 19 and 150 ps
+# deck output of a run at typical, the warm-up conversion and Tq = -100, 19 and 150 ps
 set run_tqs {-100 19 150}
 
 proc parse_case {name} {
@@ -165,10 +165,10 @@ test observe-unmoved {bits that changed without moving fail} -body {
     list [catch {observe_case run_unmoved.log} message] $message
 } -result {1 {3 bits changed at Tq = 19 ps, but only 0 moved and 0 resolved late}}
 
-test observe-lead {a lead that does not read all zeros fails} -body {
+test observe-warmup {a warm-up conversion that does not read all zeros fails} -body {
     set conversions [parse_case run_good.log]
     list [catch {quantizer::observe [lrange $conversions 1 end] {19 150}} message] $message
-} -result {1 {lead conversion read 111110000000000, all zeros expected}}
+} -result {1 {warm-up conversion read 111110000000000, all zeros expected}}
 
 # stimulus
 

@@ -50,8 +50,8 @@ test stimulus-sweep {a sweep expands to every step, with one cycle before and tw
     list $cycles [midpoint $text fb 12000]
 } -result {8 13000.0}
 
-test stimulus-lead-trail {lead and trail set the cycles around the list} -body {
-    set text [generate t -release 2.0 -lead 2 -trail 0 5]
+test stimulus-warmup-trail {warmup and trail set the cycles around the list} -body {
+    set text [generate t -release 2.0 -warmup 2 -trail 0 5]
     regexp {\* (\d+) cycles} $text -> cycles
     list $cycles [midpoint $text fb 8000]
 } -result {3 9005.0}
@@ -82,12 +82,12 @@ test stimulus-amplifier {the amplifier sources: rst held, then pulsed after ever
 } -result {0 0 500.0 3500.0 3650.0 7500.0 7650.0}
 
 test stimulus-parameter {a named Tin puts the parameter in the fb edge times} -body {
-    set text [generate t -rst 2.5:150 -lead 0 -trail 0 tin]
+    set text [generate t -rst 2.5:150 -warmup 0 -trail 0 tin]
     regexp -all -line -inline {^\+ \{\(\S+ \+ tin\) \* 1e-12\} \S+$} $text
 } -result {{+ {(968.7500 + tin) * 1e-12} 0} {+ {(1031.2500 + tin) * 1e-12} {vdd}} {+ {(2968.7500 + tin) * 1e-12} {vdd}} {+ {(3031.2500 + tin) * 1e-12} 0}}
 
 test stimulus-breakpoints {breakpoints cover each input edge at the fine step, and nothing between} -body {
-    set points [source_points [generate t -release 2.0 -lead 0 -trail 0 -fine 2 20] brk]
+    set points [source_points [generate t -release 2.0 -warmup 0 -trail 0 -fine 2 20] brk]
     set times [lmap {t v} [lrange $points 2 end] {set t}]
     set gaps {}
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
@@ -97,7 +97,7 @@ test stimulus-breakpoints {breakpoints cover each input edge at the fine step, a
 } -result {958.7500 1060.7500 2.0}
 
 test stimulus-breakpoints-apart {edges far apart get separate windows} -body {
-    set points [source_points [generate t -release 2.0 -lead 0 -trail 0 -fine 2 none 200] brk]
+    set points [source_points [generate t -release 2.0 -warmup 0 -trail 0 -fine 2 none 200] brk]
     set times [lmap {t v} [lrange $points 2 end] {set t}]
     set gaps {}
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
@@ -109,7 +109,7 @@ test stimulus-breakpoints-apart {edges far apart get separate windows} -body {
 } -result {1040.7500 4958.7500 5040.7500 5158.7500}
 
 test stimulus-busy {a busy window adds its own breakpoints after each ref edge} -body {
-    set points [source_points [generate t -release 2.0 -lead 0 -trail 0 -busy 500:520:10 0] brk]
+    set points [source_points [generate t -release 2.0 -warmup 0 -trail 0 -busy 500:520:10 0] brk]
     lmap {t v} [lrange $points 2 end] {expr {$t > 1100 ? $t : [continue]}}
 } -result {1500.0 1510.0 1520.0}
 

@@ -1,5 +1,5 @@
 * Bench sources for ta_offset, written by benches/gen_stimulus.tcl (do not edit):
-*   tclsh benches/gen_stimulus.tcl ta_offset -rst 2.5:150 -lead 0 -trail 0 tin
+*   tclsh benches/gen_stimulus.tcl ta_offset -rst 2.5:150 -warmup 0 -trail 0 tin
 * 1 cycles, stop at 5000.0000p
 vref ref_src 0 pwl(
 + 0 0

@@ -1,5 +1,5 @@
 * Bench sources for tdc_timing, written by benches/gen_stimulus.tcl (do not edit):
-*   tclsh benches/gen_stimulus.tcl tdc_timing -release 3.5 -pulse 47.5:50.0 -pulse 67.1:68.8 -pulse 87.3:89.0 -lead 2 -trail 17 -50 -20 -10 0 10 20 50 none
+*   tclsh benches/gen_stimulus.tcl tdc_timing -release 3.5 -pulse 47.5:50.0 -pulse 67.1:68.8 -pulse 87.3:89.0 -warmup 2 -trail 17 -50 -20 -10 0 10 20 50 none
 * 27 cycles, stop at 109000.0000p
 vclk clk_src 0 pwl(
 + 0 0

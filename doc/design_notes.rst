@@ -456,7 +456,7 @@ CPU time
 One ngspice thread a run, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of
 each input edge. The times below are the wall time of each run in the last CI run (``.ci/run``
 on a clean clone, 8 cores). Up to eight benches run at once and the model bench runs up to
-five ngspice processes of its own, so the machine was oversubscribed for the first ten
+five ngspice processes of its own, so the machine was oversubscribed for the first quarter
 minutes and the times are somewhat above each run's CPU time.
 
 .. list-table::

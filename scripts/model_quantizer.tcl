@@ -214,8 +214,9 @@ proc quantizer::parse {text count} {
 
 # Observations from one run, one a Tq: nominal and measured Tq, the bits, the latency from
 # the later input edge to the last output settled before rst (ps, empty where none moved),
-# and the number of bits that resolved late. The first conversion of every run is a warm-up conversion,
-# which must read all zeros, so every run starts from the history of an ascending sweep.
+# and the number of bits that resolved late. The first conversion of every run is a
+# warm-up conversion, which must read all zeros, so every run starts from the history of an
+# ascending sweep.
 proc quantizer::observe {conversions tqs} {
     variable bits
     variable tq_tolerance

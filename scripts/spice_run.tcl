@@ -42,13 +42,26 @@ proc spice::corner_files {} {
 # ngspice has ended, so the caller can wait for several runs at once.
 proc spice::start {folder deck} {
     variable running
+    if {![file isdirectory $folder]} {
+        error "no run folder $folder for $deck"
+    }
     set name [file rootname [file tail $deck]]
-    set status [file join $folder $name.status]
+    set status [file join [file normalize $folder] $name.status]
     file delete -force $status $status.part
-    set pid [exec sh -c {cd "$1" && ngspice -b "$2" > "$3.log" 2>&1; echo $? > "$3.status.part"; mv "$3.status.part" "$3.status"} \
-        sh $folder [file tail $deck] $name &]
+    set pid [exec sh -c {(cd "$1" && exec ngspice -b "$2" > "$3.log" 2>&1); echo $? > "$4.part"; mv "$4.part" "$4"} \
+        sh $folder [file tail $deck] $name $status &]
     lappend running $pid
     return [list $folder $deck $pid]
+}
+
+# True while the process pid has not ended; a zombie has ended.
+proc spice::alive {pid} {
+    if {[catch {open /proc/$pid/stat r} channel]} {
+        return 0
+    }
+    set stat [read $channel]
+    close $channel
+    return [expr {![regexp {\) Z } $stat]}]
 }
 
 # Waits for a run that spice::start began and returns its output. Any ngspice error
@@ -59,9 +72,13 @@ proc spice::finish {handle} {
     variable running
     lassign $handle folder deck pid
     set name [file rootname [file tail $deck]]
-    set status [file join $folder $name.status]
+    set status [file join [file normalize $folder] $name.status]
     set log [file join $folder $name.log]
     while {![file exists $status]} {
+        if {![alive $pid] && ![file exists $status]} {
+            set running [lsearch -all -inline -not -exact $running $pid]
+            error "ngspice run of $deck ended without an exit status, see $log"
+        }
         after 250
     }
     set running [lsearch -all -inline -not -exact $running $pid]

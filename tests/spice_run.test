@@ -78,4 +78,19 @@ test stop-all {stop_all ends a run that is still going} -body {
     catch {exec kill -0 $pid}
 } -result 1
 
+test run-no-folder {a run folder that is not there fails, and does not wait} -body {
+    list [catch {spice::run [file join [temporaryDirectory] no_such_folder] none.sp} message] \
+        [string match {no run folder *no_such_folder for none.sp} $message]
+} -result {1 1}
+
+test killed {a run whose wrapper is killed fails, and does not wait} -body {
+    set handle [spice::start [deck killed {{sleep 30} {say too late}}] killed.sp]
+    after 200
+    exec kill -9 [lindex $handle 2]
+    set result [list [catch {spice::finish $handle} message] \
+        [string match {ngspice run of killed.sp ended without an exit status*} $message]]
+    catch {exec pkill -f killed.sp}
+    set result
+} -result {1 1}
+
 cleanupTests

@@ -24,8 +24,9 @@ Using it
 
 clk must rise with ref, so the rising ref edge of every cycle starts a conversion and fb
 may come up to a little more than full scale before or after it. Each input keeps its first
-rising edge until the converter resets itself, 2.2 to 3.8 ns after the later edge, so
-the inputs may fall at any time in the cycle. A rising input during that reset is not
+rising edge until the converter resets itself, which ends 1.4 ns (fast_cold) to 3.8 ns
+(slow_hot) after the later edge for inputs within +-10 ps (``tdc_timing``), so the inputs
+may fall at any time in the cycle. A rising input during that reset is not
 converted. The code of the conversion started by ref edge n is registered on clk edge
 n + 2, with valid high.
 

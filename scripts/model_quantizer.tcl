@@ -4,11 +4,15 @@ namespace eval quantizer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable deck [file join $root benches model quantizer.sp]
 
-    # coarse grid and bisection, in ps of Tq
-    variable coarse_from -600.0
-    variable coarse_step 60.0
-    variable coarse_points 21
-    variable rounds 7
+    # Search, in ps of Tq. The prediction run converts at -far (line_n alone reaches its
+    # end) and +far (line_p), and its tap and clock edges predict every threshold but for
+    # the flip-flops' setup offset, which is common to a line. The offset range and its
+    # spread along a line are in taps.
+    variable far 600.0
+    variable offset_from -0.5
+    variable offset_to 0.75
+    variable offset_spread 0.04
+    variable rounds 10
     variable resolution 0.5
 
     # latency only from conversions at least this far from every threshold, in mean
@@ -18,9 +22,9 @@ namespace eval quantizer {
     # Cycle of the deck in ps. a2 and b2 sit symmetrically about the centre, rst follows the
     # later of them by rst_after, and a2 and b2 fall again inside rst, as stage 2 clears.
     variable first 500.0
-    variable period 3100.0
+    variable period 2700.0
     variable centre 400.0
-    variable rst_after 1500.0
+    variable rst_after 1100.0
     variable rst_width 200.0
     variable clear_after 30.0
     variable ramp 62.5
@@ -37,8 +41,10 @@ namespace eval quantizer {
 
     variable bits 15
 
-    # ngspice runs side by side for each round, one thread each
+    # ngspice runs side by side for each round, one thread each, and more for a round
+    # with more probes than that many runs of run_length
     variable runs_at_once 3
+    variable run_length 10
 }
 
 # stimulus
@@ -128,10 +134,11 @@ proc quantizer::number {value line} {
     return [expr {double($value)}]
 }
 
-# Reads the quantizer_edges and quantizer_conversion lines of a run of count conversions.
-# Returns one list a conversion: measured Tq, the a2, b2, sample, rst and settle times (ps
-# from the cycle start), the numbers of bits that moved before rst and that resolved late,
-# and the 15 bits read after rst (therm1 first).
+# Reads the quantizer_edges, quantizer_taps and quantizer_conversion lines of a run of count
+# conversions. Returns one list a conversion: measured Tq, the a2, b2, sample, rst and settle
+# times (ps from the cycle start), the numbers of bits that moved before rst and that
+# resolved late, the 15 bits read after rst (therm1 first), and the rising edges of ckp, ckn,
+# rp1 to rp7 and rn1 to rn8 (ps from the cycle start, -1 where there was none).
 proc quantizer::parse {text count} {
     variable bits
     variable overshoot
@@ -139,6 +146,7 @@ proc quantizer::parse {text count} {
 
     set edges [dict create]
     set conversions [dict create]
+    set taps [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set tag [lindex $words 0]
@@ -148,6 +156,9 @@ proc quantizer::parse {text count} {
         } elseif {$tag eq "quantizer_conversion"} {
             set fields [expr {9 + $bits}]
             set table conversions
+        } elseif {$tag eq "quantizer_taps"} {
+            set fields 18
+            set table taps
         } else {
             continue
         }
@@ -166,7 +177,8 @@ proc quantizer::parse {text count} {
 
     set result {}
     for {set index 0} {$index < $count} {incr index} {
-        if {![dict exists $edges $index] || ![dict exists $conversions $index]} {
+        if {![dict exists $edges $index] || ![dict exists $conversions $index]
+                || ![dict exists $taps $index]} {
             error "conversion $index missing from the deck output"
         }
         foreach name {a2 b2 ckp ckn sample rst} value [dict get $edges $index] {
@@ -206,15 +218,22 @@ proc quantizer::parse {text count} {
             }
             lappend read [expr {$level > 0.5 ? 1 : 0}]
         }
+        set times [dict get $taps $index]
+        foreach time $times {
+            if {$time != -1 && ($time <= 0 || $time >= $rst)} {
+                error "conversion $index: a tap or clock edge at $time ps, not between 0 and rst ($rst ps)"
+            }
+        }
         lappend result [list $tq $a2 $b2 $sample $rst $settle [expr {int($moved)}] \
-            [expr {int($late)}] $read]
+            [expr {int($late)}] $read $times]
     }
     return $result
 }
 
 # Observations from one run, one a Tq: nominal and measured Tq, the bits, the latency from
 # the later input edge to the last output settled before rst (ps, empty where none moved),
-# and the number of bits that resolved late. The first conversion of every run is a
+# the number of bits that resolved late, and the edges of ckp, ckn and the taps after the
+# earlier of a2 and b2 (ps, -1 where there was none). The first conversion of every run is a
 # warm-up conversion, which must read all zeros, so every run starts from the history of an
 # ascending sweep.
 proc quantizer::observe {conversions tqs} {
@@ -230,7 +249,7 @@ proc quantizer::observe {conversions tqs} {
     }
     set observations {}
     foreach conversion [lrange $conversions 1 end] nominal $tqs {
-        lassign $conversion tq a2 b2 sample rst settle moved late read
+        lassign $conversion tq a2 b2 sample rst settle moved late read times
         if {abs($tq - $nominal) > $tq_tolerance} {
             error "Tq measured $tq ps at a stimulus of $nominal ps"
         }
@@ -245,13 +264,15 @@ proc quantizer::observe {conversions tqs} {
         if {$moved > 0} {
             set latency [expr {$settle - max($a2, $b2)}]
         }
-        lappend observations [list $nominal $tq $read $latency $late]
+        set first [expr {min($a2, $b2)}]
+        set edges [lmap time $times {expr {$time == -1 ? -1 : $time - $first}}]
+        lappend observations [list $nominal $tq $read $latency $late $edges]
         set previous $read
     }
     return $observations
 }
 
-# bisection
+# prediction and search
 
 proc quantizer::open_brackets {} {
     variable bits
@@ -287,64 +308,177 @@ proc quantizer::narrow {brackets observations} {
     return $brackets
 }
 
-proc quantizer::coarse_grid {} {
-    variable coarse_from
-    variable coarse_step
-    variable coarse_points
-    set grid {}
-    for {set i 0} {$i < $coarse_points} {incr i} {
-        lappend grid [expr {$coarse_from + $i * $coarse_step}]
-    }
-    return $grid
-}
-
-# midpoints of the brackets still wider than the resolution, ascending, each once
-proc quantizer::probes {brackets} {
-    variable resolution
-    set middles {}
-    foreach bracket $brackets {
-        lassign $bracket low high
-        if {$high - $low > $resolution} {
-            lappend middles [expr {($low + $high) / 2.0}]
+# Thresholds without the setup offset, therm1 first, from the prediction run. At -far line_n
+# runs first: tap k of it is read by ckn, which a2 starts at +C_n, so its bit (therm 9 - k)
+# flips near C_n - D_nk. At +far line_p runs first, and therm 8 + k flips near D_pk - C_p.
+proc quantizer::predict {observations} {
+    variable far
+    set found [dict create]
+    foreach observation $observations {
+        lassign $observation nominal - - - - edges
+        if {abs($nominal) == $far} {
+            dict set found [expr {$nominal < 0 ? "low" : "high"}] $edges
         }
     }
-    return [lsort -real -unique $middles]
+    foreach side {low high} {
+        if {![dict exists $found $side]} {
+            error "no conversion at Tq = [expr {$side eq "low" ? -$far : $far}] ps to predict from"
+        }
+    }
+    set names {ckp ckn rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8}
+    foreach side {low high} nodes {{ckp rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8} {ckn rp1 rp2 rp3 rp4 rp5 rp6 rp7}} {
+        foreach node $nodes {
+            set time [lindex [dict get $found $side] [lsearch -exact $names $node]]
+            if {$time <= 0} {
+                error "no rising edge of $node after the earlier input at Tq = [expr {$side eq "low" ? -$far : $far}] ps"
+            }
+            set $node $time
+        }
+    }
+    set predictions {}
+    foreach node {rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1} {
+        lappend predictions [expr {$ckn - [set $node]}]
+    }
+    foreach node {rp1 rp2 rp3 rp4 rp5 rp6 rp7} {
+        lappend predictions [expr {[set $node] - $ckp}]
+    }
+    if {[lindex $predictions end] <= [lindex $predictions 0]} {
+        error "predicted thresholds [join [lmap value $predictions {format %.1f $value}]] do not span the lines"
+    }
+    return $predictions
 }
 
-# Runs the coarse sweep and the bisection rounds through simulate, a command that takes a
-# run name and an ascending list of Tq and returns their observations. Returns the
-# thresholds (ps, therm1 first), the worst latency (ps) and the number of conversions with
-# a bit that resolved late. The flip-flops remember their previous state, so Tq ascends
-# within every run and each threshold is the one of an ascending sweep.
+proc quantizer::lines {} {
+    return {{1 2 3 4 5 6 7 8} {9 10 11 12 13 14 15}}
+}
+
+# Two probes a threshold, on offsets spread evenly over the offset range, so that the line's
+# thresholds together read its setup offset to a fraction of a tap.
+proc quantizer::offset_probes {predictions tap} {
+    variable offset_from
+    variable offset_to
+    set tqs {}
+    foreach line [lines] {
+        set count [llength $line]
+        set step [expr {($offset_to - $offset_from) / (2.0 * $count)}]
+        set index 0
+        foreach bit $line {
+            set predicted [lindex $predictions $bit-1]
+            foreach slot [list $index [expr {$index + $count}]] {
+                lappend tqs [expr {$predicted + ($offset_from + ($slot + 0.5) * $step) * $tap}]
+            }
+            incr index
+        }
+    }
+    return [lsort -real -unique $tqs]
+}
+
+# Where each threshold should lie. Within a line every threshold is its prediction plus a
+# common offset and a spread, so the brackets bound the common offset, and each window is
+# its prediction plus that bound, widened by twice the spread. The spread is half of any
+# disagreement between the brackets, plus offset_spread taps for the part that the probes
+# of the offset round could not see.
+proc quantizer::windows {brackets predictions tap} {
+    variable offset_spread
+    set windows [lrepeat [llength $brackets] {}]
+    foreach line [lines] {
+        set lows {}
+        set highs {}
+        foreach bit $line {
+            lassign [lindex $brackets $bit-1] low high
+            set predicted [lindex $predictions $bit-1]
+            lappend lows [expr {$low - $predicted}]
+            lappend highs [expr {$high - $predicted}]
+        }
+        set low [tcl::mathfunc::max {*}$lows]
+        set high [tcl::mathfunc::min {*}$highs]
+        set spread [expr {max(0.0, ($low - $high) / 2.0) + $offset_spread * $tap}]
+        foreach bit $line {
+            set predicted [lindex $predictions $bit-1]
+            lset windows $bit-1 [list [expr {$predicted + $low - 2.0 * $spread}] \
+                [expr {$predicted + $high + 2.0 * $spread}]]
+        }
+    }
+    return $windows
+}
+
+# A window that an observation contradicts gives way to the bracket, as does one with an
+# end beyond it.
+proc quantizer::fit_windows {brackets windows} {
+    lmap bracket $brackets window $windows {
+        lassign $bracket low high
+        lassign $window from to
+        if {$high <= $from || $low >= $to} {
+            set bracket
+        } else {
+            list [expr {max($low, $from)}] [expr {min($high, $to)}]
+        }
+    }
+}
+
+# Next Tq for each threshold: the middle of its window while that is wider than the
+# resolution, then any end of the window that no observation has confirmed yet.
+proc quantizer::probes {brackets windows} {
+    variable resolution
+    set tqs {}
+    foreach bracket $brackets window $windows {
+        lassign $bracket low high
+        lassign $window from to
+        if {$to - $from > $resolution} {
+            lappend tqs [expr {($from + $to) / 2.0}]
+        } elseif {$from > $low} {
+            lappend tqs $from
+        } elseif {$to < $high} {
+            lappend tqs $to
+        }
+    }
+    return [lsort -real -unique $tqs]
+}
+
+# Runs the search through simulate, a command that takes a run name and an ascending list of
+# Tq and returns their observations. A prediction run at -far and +far, one round of two
+# probes a threshold to find each line's setup offset, then bisection inside the predicted
+# windows until every bracket is within the resolution and both its ends were observed.
+# Returns the thresholds (ps, therm1 first), the worst latency (ps) and the number of
+# conversions with a bit that resolved late. The flip-flops remember their previous state,
+# so Tq ascends within every run and each threshold is the one of an ascending sweep.
 proc quantizer::search {simulate} {
+    variable far
     variable rounds
     variable rst_after
     variable hold_margin
     variable settle_margin
     variable aperture
 
-    set observations [{*}$simulate coarse [coarse_grid]]
-    set brackets [narrow [open_brackets] $observations]
+    set seen [{*}$simulate predict [list -$far $far]]
+    set brackets [narrow [open_brackets] $seen]
     set bit 0
     foreach bracket $brackets {
         incr bit
         lassign $bracket low high
         if {$low == -Inf || $high == Inf} {
-            error "therm$bit is not bracketed by the coarse sweep ([expr {$low == -Inf ? 1 : 0}] throughout)"
+            error "therm$bit is not bracketed by the prediction run ([expr {$low == -Inf ? 1 : 0}] throughout)"
         }
     }
-    set seen $observations
+    set predictions [predict $seen]
+    set tap [expr {([lindex $predictions end] - [lindex $predictions 0]) / ([llength $predictions] - 1)}]
+
+    set observations [{*}$simulate offset [offset_probes $predictions $tap]]
+    set brackets [narrow $brackets $observations]
+    lappend seen {*}$observations
+    set windows [fit_windows $brackets [windows $brackets $predictions $tap]]
 
     for {set round 1} {$round <= $rounds} {incr round} {
-        set tqs [probes $brackets]
+        set tqs [probes $brackets $windows]
         if {[llength $tqs] == 0} {
             break
         }
         set observations [{*}$simulate round$round $tqs]
         set brackets [narrow $brackets $observations]
         lappend seen {*}$observations
+        set windows [fit_windows $brackets $windows]
     }
-    if {[llength [probes $brackets]] > 0} {
+    if {[llength [probes $brackets $windows]] > 0} {
         error "brackets still open after $rounds rounds"
     }
 
@@ -401,17 +535,19 @@ proc quantizer::chunks {tqs count} {
 }
 
 # Runs the conversions at tqs through the deck and returns their observations. The
-# ascending tqs are cut into runs_at_once runs that ngspice simulates side by side, each
+# ascending tqs are cut into runs that ngspice simulates side by side, each
 # in a folder of its own and each with the warm-up conversion first, so every run starts
 # from all taps at zero and steps upwards, as the whole sweep would.
 proc quantizer::simulate {folder name tqs} {
     variable deck
-    variable coarse_from
+    variable far
     variable runs_at_once
+    variable run_length
     lassign [spice::corner_files] header netlist
     set started {}
     set part 0
-    foreach piece [chunks $tqs $runs_at_once] {
+    set count [expr {max($runs_at_once, ([llength $tqs] + $run_length - 1) / $run_length)}]
+    foreach piece [chunks $tqs $count] {
         set run [file join $folder $name-[incr part]]
         file delete -force $run
         spice::init $run
@@ -419,7 +555,7 @@ proc quantizer::simulate {folder name tqs} {
         puts $channel "* corner models and cells\n.include $header\n.include $netlist"
         close $channel
         set channel [open [file join $run stimulus.spice] w]
-        puts -nonewline $channel [stimulus [concat [list $coarse_from] $piece]]
+        puts -nonewline $channel [stimulus [concat [list -$far] $piece]]
         close $channel
         file copy $deck [file join $run quantizer.sp]
         lappend started [list $piece [spice::start $run quantizer.sp]]

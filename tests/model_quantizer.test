@@ -36,6 +36,36 @@ proc level {steps bit tq} {
     return $value
 }
 
+# Tap and clock edges after the earlier input, as a delay line with clocks 200 ps after
+# their input and a setup offset of 11 ps on line_p and -1 ps on line_n would give, each
+# tap 1.5 ps off that line by turns, so that the prediction is close but not exact. Only
+# the edges at +-600 ps are used. With edge_steps set, the edges follow those steps instead
+# of the bits'.
+set edge_steps {}
+proc fake_edges {steps tq} {
+    if {$::edge_steps ne {}} {
+        set steps $::edge_steps
+    }
+    set clock 200.0
+    set rp {}
+    set rn {}
+    foreach k {1 2 3 4 5 6 7} {
+        set step [lindex [dict get $steps [expr {8 + $k}]] 1]
+        lappend rp [expr {$step - 11.0 - ($k % 2 ? 1.5 : -1.5) + $clock}]
+    }
+    foreach k {1 2 3 4 5 6 7 8} {
+        set step [lindex [dict get $steps [expr {9 - $k}]] 1]
+        lappend rn [expr {$clock - ($step + 1.0 - ($k % 2 ? 1.5 : -1.5))}]
+    }
+    set later [expr {abs($tq)}]
+    if {$tq >= 0} {
+        set edges [list [expr {$later + $clock}] $clock {*}$rp {*}[lmap time $rn {expr {$later + $time}}]]
+    } else {
+        set edges [list $clock [expr {$later + $clock}] {*}[lmap time $rp {expr {$later + $time}}] {*}$rn]
+    }
+    return $edges
+}
+
 # Stands in for ngspice. Latency is 300 ps, or 300 ps plus latency_peak within 1 ps of
 # latency_near, no output moves at exactly Tq = 0, and a bit resolves late within 0.1 ps of
 # its step.
@@ -65,13 +95,14 @@ proc fake_simulate {steps name tqs} {
                 }
             }
         }
-        lappend observations [list $tq $tq $read $latency $late]
+        lappend observations [list $tq $tq $read $latency $late [fake_edges $steps $tq]]
     }
     return $observations
 }
 
 proc search_case {name {latency_near {}} {latency_peak 0.0}} {
     set ::runs {}
+    set ::edge_steps {}
     set ::latency_near $latency_near
     set ::latency_peak $latency_peak
     return [quantizer::search [list fake_simulate [read_steps $name]]]
@@ -120,18 +151,20 @@ proc observe_case {name} {
     quantizer::observe [parse_case $name] $::run_tqs
 }
 
-test parse-good {times, counts and bits of every conversion} -body {
+test parse-good {times, counts, bits and tap edges of every conversion} -body {
     set conversions [parse_case run_good.log]
     list [llength $conversions] [lrange [lindex $conversions 1] 0 7] \
-        [join [lindex $conversions 2 8] {}] [join [lindex $conversions 3 8] {}]
-} -result {4 {-99.835 481.078 381.243 709.773 1532.03 826.444 5 0} 111111110000000 111111111111000}
+        [join [lindex $conversions 2 8] {}] [join [lindex $conversions 3 8] {}] \
+        [lrange [lindex $conversions 1 9] 0 2] [lindex $conversions 1 9 end]
+} -result {4 {-99.979 481.169 381.19 635.259 2017.46 836.347 5 0} 111111110000000 111111111111000 {595.694 695.725 710.336} 881.631}
 
 test observe-good {Tq from the stimulus, latency from the later of a2 and b2} -body {
     lmap observation [observe_case run_good.log] {
-        lassign $observation nominal measured read latency late
-        list $nominal $measured [format %.3f $latency] $late
+        lassign $observation nominal measured read latency late edges
+        list $nominal $measured [format %.3f $latency] $late [format %.3f [lindex $edges 0]] \
+            [format %.3f [lindex $edges 1]]
     }
-} -result {{-100 -99.835 345.366 0} {19 18.97 325.002 0} {150 149.983 327.532 0}}
+} -result {{-100 -99.979 355.178 0 214.504 314.535} {19 18.924 334.918 0 232.001 212.064} {150 150.12 325.820 0 365.210 210.340}}
 
 test parse-missing {a conversion without its line fails} -body {
     list [catch {parse_case run_missing.log} message] $message
@@ -159,7 +192,7 @@ test parse-count {a run with fewer conversions than asked fails} -body {
 
 test observe-swapped {a2 and b2 swapped against the stimulus fail} -body {
     list [catch {observe_case run_swapped.log} message] $message
-} -result {1 {Tq measured 99.835 ps at a stimulus of -100 ps}}
+} -result {1 {Tq measured 99.979 ps at a stimulus of -100 ps}}
 
 test observe-unmoved {bits that changed without moving fail} -body {
     list [catch {observe_case run_unmoved.log} message] $message
@@ -170,6 +203,14 @@ test observe-warmup {a warm-up conversion that does not read all zeros fails} -b
     list [catch {quantizer::observe [lrange $conversions 1 end] {19 150}} message] $message
 } -result {1 {warm-up conversion read 111110000000000, all zeros expected}}
 
+test parse-taps-missing {a conversion without its tap edges fails} -body {
+    list [catch {parse_case run_taps_missing.log} message] $message
+} -result {1 {conversion 1 missing from the deck output}}
+
+test parse-taps-late {a tap edge after rst fails} -body {
+    list [catch {parse_case run_taps_late.log} message] $message
+} -result {1 {conversion 2: a tap or clock edge at 2500.0 ps, not between 0 and rst (1976.98 ps)}}
+
 # stimulus
 
 test stimulus-sign {b2 follows a2 by Tq, in both signs} -body {
@@ -179,7 +220,7 @@ test stimulus-sign {b2 follows a2 by Tq, in both signs} -body {
     list [expr {[lindex $b2 0] - [lindex $a2 0]}] [expr {[lindex $b2 2] - [lindex $a2 2]}]
 } -result {100.0 -40.0}
 
-test stimulus-rst {rst rises 1.5 ns after the later edge and a2 and b2 fall 30 ps into it} -body {
+test stimulus-rst {rst rises 1.1 ns after the later edge and a2 and b2 fall 30 ps into it} -body {
     set text [quantizer::stimulus {100 -40}]
     set a2 [crossings $text va2]
     set b2 [crossings $text vb2]
@@ -187,20 +228,40 @@ test stimulus-rst {rst rises 1.5 ns after the later edge and a2 and b2 fall 30 p
     list [expr {[lindex $rst 1] - [lindex $b2 0]}] [expr {[lindex $rst 3] - [lindex $a2 2]}] \
         [expr {[lindex $a2 1] - [lindex $rst 1]}] [expr {[lindex $b2 3] - [lindex $rst 3]}] \
         [expr {[lindex $rst 2] - [lindex $rst 1]}]
-} -result {1500.0 1500.0 30.0 30.0 200.0}
+} -result {1100.0 1100.0 30.0 30.0 200.0}
 
 test stimulus-cycles {one cycle a conversion, rst released before the first} -body {
     set text [quantizer::stimulus {-300 0 300}]
     regexp -line {^\.csparam conversions = (\d+)$} $text -> count
     regexp -line {^\.csparam stop = (\S+)$} $text -> stop
-    list $count $stop [lindex [crossings $text vrst] 0] [expr {[lindex [crossings $text va2] 2] - 500 - 3100}]
-} -result {3 9.8e-09 250.0 400.0}
+    list $count $stop [lindex [crossings $text vrst] 0] [expr {[lindex [crossings $text va2] 2] - 500 - 2700}]
+} -result {3 8.6e-09 250.0 400.0}
 
 test stimulus-limit {a Tq beyond the cycle fails} -body {
     list [catch {quantizer::stimulus {0 750}} message] $message
 } -result {1 {Tq '750' is not a number within +-700.0 ps}}
 
 # search
+
+# prediction
+
+# edges after the earlier input: ckp ckn rp1 to rp7 rn1 to rn8
+set edges_low {210 800 -1 -1 -1 -1 -1 -1 -1 230 270 310 350 390 430 470 510}
+set edges_high {800 205 220 260 300 340 380 420 460 -1 -1 -1 -1 -1 -1 -1 -1}
+
+test predict-known {line_n from -600 ps, C_n - D_nk; line_p from +600 ps, D_pk - C_p} -body {
+    quantizer::predict [list [list -600.0 -600.0 [lrepeat 15 0] 300 0 $edges_low] \
+        [list 600.0 600.0 [lrepeat 15 1] 300 0 $edges_high]]
+} -result {-305 -265 -225 -185 -145 -105 -65 -25 10 50 90 130 170 210 250}
+
+test predict-missing-edge {a tap that did not rise in the prediction run fails} -body {
+    list [catch {quantizer::predict [list [list -600.0 -600.0 [lrepeat 15 0] 300 0 $edges_low] \
+        [list 600.0 600.0 [lrepeat 15 1] 300 0 [lreplace $edges_high 4 4 -1]]]} message] $message
+} -result {1 {no rising edge of rp3 after the earlier input at Tq = 600.0 ps}}
+
+test predict-one-side {a prediction run without its conversion at +600 ps fails} -body {
+    list [catch {quantizer::predict [list [list -600.0 -600.0 [lrepeat 15 0] 300 0 $edges_low]]} message] $message
+} -result {1 {no conversion at Tq = 600.0 ps to predict from}}
 
 test search-typical {every threshold within a quarter ps, as the midpoint of a 0.5 ps bracket} -body {
     set result [search_case steps_typical.txt]
@@ -212,12 +273,12 @@ test search-order {therm1 comes first, the values keep their sign} -body {
     lmap bit {0 8 14} {expr {round([lindex $thresholds $bit] / 10.0)}}
 } -result {-29 2 25}
 
-test search-shared {steps sharing a coarse interval, and one on a grid point} -body {
+test search-fast {taps of 27 ps, and two steps 1 ps apart} -body {
     set result [search_case steps_fast.txt]
     errors [dict get $result thresholds] [read_steps steps_fast.txt]
 } -result [lrepeat 15 1]
 
-test search-runs {a coarse sweep, then ascending rounds of at most one Tq for each threshold} -body {
+test search-runs {a prediction run, a round of two probes a threshold, then ascending rounds of at most one} -body {
     search_case steps_typical.txt
     set problems {}
     foreach run $::runs {
@@ -225,18 +286,29 @@ test search-runs {a coarse sweep, then ascending rounds of at most one Tq for ea
         if {$tqs ne [lsort -real $tqs] || [llength $tqs] != [llength [lsort -unique -real $tqs]]} {
             lappend problems "$name not ascending"
         }
-        if {$name ne "coarse" && [llength $tqs] > 15} {
+        if {[llength $tqs] > ($name eq "offset" ? 30 : 15)} {
             lappend problems "$name has [llength $tqs] conversions"
         }
     }
-    list [lindex $::runs 0 0] [llength [lindex $::runs 0 1]] [llength $::runs] $problems
-} -result {coarse 21 8 {}}
+    list [lindex $::runs 0 0] [lindex $::runs 0 1] [lindex $::runs 1 0] [llength [lindex $::runs 1 1]] \
+        [llength $::runs] $problems
+} -result {predict {-600.0 600.0} offset 30 8 {}}
 
-test search-latency-round {the worst latency comes from the first round, 11 ps from therm9's step} -body {
-    dict get [search_case steps_typical.txt 30.0 40.0] delay_ps
+test search-window-miss {a threshold a tap away from its prediction is still found} -body {
+    set steps [read_steps steps_typical.txt]
+    set shifted [dict replace $steps 12 [dict get $steps 13]]
+    set ::runs {}
+    set ::edge_steps $steps
+    set result [quantizer::search [list fake_simulate $shifted]]
+    set ::edge_steps {}
+    list [errors [dict get $result thresholds] $shifted] [expr {[llength $::runs] > 6}]
+} -result [list [lrepeat 15 1] 1]
+
+test search-latency-round {the worst latency comes from the offset round, 15 ps below therm1's step} -body {
+    dict get [search_case steps_typical.txt -302.0 40.0] delay_ps
 } -result 340.0
 
-test search-latency-coarse {the worst latency comes from the first coarse point} -body {
+test search-latency-prediction {the worst latency comes from the prediction run} -body {
     dict get [search_case steps_typical.txt -600.0 25.0] delay_ps
 } -result 325.0
 
@@ -245,7 +317,7 @@ test search-latency-aperture {a slow conversion within a quarter tap of a step i
 } -result 300.0
 
 test search-latency-cut {a latency that reaches the hold point before rst fails} -body {
-    list [catch {search_case steps_typical.txt 30.0 960.0} message] $message
+    list [catch {search_case steps_typical.txt -302.0 960.0} message] $message
 } -result {1 {latency 1260.0 ps is within 150.0 ps of the hold point before rst}}
 
 test search-late {conversions with a bit that resolved late are counted} -body {
@@ -262,28 +334,28 @@ test search-late {conversions with a bit that resolved late are counted} -body {
         }
     }
     list [dict get $result late_conversions] $late
-} -result {6 6}
+} -result {8 8}
 
-test search-twice {a bit that drops back to 0 in the coarse sweep fails} -body {
+test search-twice {a bit that drops back to 0 above its step is not bracketed} -body {
     list [catch {search_case steps_twice.txt} message] $message
-} -result {1 {therm6 reads 0 at Tq = 0.0 ps and 1 at -60.0 ps}}
+} -result {1 {therm6 is not bracketed by the prediction run (0 throughout)}}
 
-test search-glitch {a bit that drops back to 0 between coarse points fails in a round} -body {
+test search-glitch {a bit that drops back to 0 above a probe that read 1 fails in a round} -body {
     list [catch {search_case steps_glitch.txt} message] [string match "therm6 reads 0 at Tq = *" $message] \
         [lindex $::runs end 0]
-} -result {1 1 round3}
+} -result {1 1 round1}
 
 test search-backwards {a bit that falls as Tq rises fails} -body {
     list [catch {search_case steps_backwards.txt} message] [string match "therm11 reads *" $message]
 } -result {1 1}
 
-test search-beyond {a step above the coarse sweep is not bracketed} -body {
+test search-beyond {a step above the prediction run is not bracketed} -body {
     list [catch {search_case steps_beyond.txt} message] $message
-} -result {1 {therm15 is not bracketed by the coarse sweep (0 throughout)}}
+} -result {1 {therm15 is not bracketed by the prediction run (0 throughout)}}
 
-test search-below {a step below the coarse sweep is not bracketed} -body {
+test search-below {a step below the prediction run is not bracketed} -body {
     list [catch {search_case steps_below.txt} message] $message
-} -result {1 {therm1 is not bracketed by the coarse sweep (1 throughout)}}
+} -result {1 {therm1 is not bracketed by the prediction run (1 throughout)}}
 
 test search-no-latency {no output moving anywhere fails} -body {
     proc still {name tqs} {

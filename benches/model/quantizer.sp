@@ -42,6 +42,8 @@ xdut a2 b2 0 0 rst therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 set num_threads=1
 set norefvalue
 save v(vdd) v(a2) v(b2) v(rst) v(sample) v(xdut.ckp) v(xdut.ckn)
++ v(xdut.rp1) v(xdut.rp2) v(xdut.rp3) v(xdut.rp4) v(xdut.rp5) v(xdut.rp6) v(xdut.rp7)
++ v(xdut.rn1) v(xdut.rn2) v(xdut.rn3) v(xdut.rn4) v(xdut.rn5) v(xdut.rn6) v(xdut.rn7) v(xdut.rn8)
 + v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8)
 + v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
 tran 1p $&stop 0 20p
@@ -114,6 +116,13 @@ while k lt conversions
   let sample_ps = (t_sample - t_start) * 1e12
   let rst_ps = (t_rst - t_start) * 1e12
   let settle_ps = (settle - t_start) * 1e12
+  * tap and clock edges, for the prediction of the thresholds; -1 where a line did not run
+  foreach node ckp ckn rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8
+    let t_edge = -1
+    meas tran t_edge when v(xdut.$node)=$&vh rise=1 from=$&t_start to=$&t_hold
+    let e_$node = t_edge gt 0 ? (t_edge - t_start) * 1e12 : -1
+  end
+  echo "quantizer_taps $&k $&e_ckp $&e_ckn $&e_rp1 $&e_rp2 $&e_rp3 $&e_rp4 $&e_rp5 $&e_rp6 $&e_rp7 $&e_rn1 $&e_rn2 $&e_rn3 $&e_rn4 $&e_rn5 $&e_rn6 $&e_rn7 $&e_rn8"
   echo "quantizer_conversion $&k $&tq_ps $&a2_ps $&b2_ps $&sample_ps $&rst_ps $&settle_ps $&moved $&late $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7 $&l8 $&l9 $&l10 $&l11 $&l12 $&l13 $&l14 $&l15"
   let k = k + 1
 end

@@ -434,12 +434,32 @@ gain differs from the two-stage transistor run by +3.0, -2.5, +3.7 and +4.3 %, w
 within the front end's +-80 ps, so its flag limit is put at +-160 ps and stage 2 flags the
 range there (at 139 ps of stage-1 output).
 
-Each quantizer bisection round is cut into three ascending runs that ngspice simulates side
-by side, and each run starts with a warm-up conversion at -600 ps, so every probe follows a
-lower Tq, as in one long ascending run. At typical this gave the same 15 thresholds to
-0.0001 ps as one run a round (``signoff sim``, the two versions of the bench on the same
-cells), and a quantizer delay of 388.8 ps against 390.2 ps, because the probes that follow
-the warm-up conversion start from all taps at zero.
+The quantizer search starts with one prediction run of two conversions, at -600 ps (line_n
+runs to its end first) and at +600 ps (line_p). The deck prints the rising edge of every tap
+and of both line clocks, and from them each threshold follows but for the flip-flops' setup
+offset: therm(9 - k) near C_n - D_nk and therm(8 + k) near D_pk - C_p, where D is the delay of
+tap k after its own line's input and C the delay of the line clock after the opposite input.
+The setup offset is shared by a line but differs between the two, because in a rising sweep a
+line_p flip-flop goes from 0 to 1 and a line_n one from 1 to 0 (the flip-flop history). At
+typical the thresholds lie 9.1 to 13.2 ps above their prediction on line_p and -2.6 to +2.0 ps
+on line_n (``signoff sim`` of the bench alone on the present cells). One round of two probes a
+threshold, spread over -0.5 to +0.75 taps of offset, bounds each line's offset, and bisection
+then runs inside windows of about 8 to 12 ps around the predictions. A window that an
+observation contradicts gives way to the threshold's own bracket, so a threshold that is not
+where its tap edge says (as with the planted shared tap below) is still found, a few rounds
+later. Both ends of every final bracket are observed conversions, and every run starts with
+a warm-up conversion at -600 ps, so each probe follows a lower Tq, as in one long ascending
+run.
+
+The scatter of about 4 ps within a line (a trend of about 0.6 ps a tap along line_n) sets the
+windows, so the search still takes eight rounds in a row (the prediction, the offset round
+and six bisection rounds) as the coarse grid and seven bisection rounds before it did. It
+simulates 125 conversions against 145 and a cycle of 2.7 ns against 3.1 ns, with rst 1.1 ns
+after the later edge against a quantizer delay of at most 0.62 ns (slow_cold), so a third
+less time. At typical the bench took 2 min 48 s and 8 min 10 s of CPU (``signoff sim``, the
+machine shared with other runs) against 3 min 13 s and 9 min 50 s before. Its DNL read 0.180
+against 0.190 LSB: the thresholds moved by up to 0.5 ps, the search's resolution, with the
+history of the probes before them.
 
 With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about

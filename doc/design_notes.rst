@@ -261,6 +261,224 @@ On the drawn stages the same choices give G1 4.6 to 4.95 and G2 6.1 to 7.1 over 
 corners (table above). The LSB is inside its window at typical, slow_cold and fast_cold; at
 slow_hot the sweep's codes at -10 to -6 ps are erratic, so its LSB reads 2.79 ps.
 
+Flatness at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-stage gain at 10 ps is 37 % above its value at 2 ps at fast_cold, against the
+specification's 20 %. The ``stage1_point`` lines of ``ta_transfer`` give the stage-1 output
+for each Tin, so each stage's own gain can be read at 2 and 10 ps. From ``signoff sim`` runs
+of ``ta_transfer`` on the present cells (stages extracted; the three crossings through
+``benches/crossings/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_error_pct
+     - G1, 2 to 10 ps
+     - G2, 2 to 10 ps
+     - stage-1 output at 10 ps
+     - Tv2 at the latch inputs
+   * - typ
+     - 13.6
+     - 4.19 to 4.37 (+4.4 %)
+     - 7.76 to 8.44 (+8.8 %)
+     - 43.7 ps
+     - 89.7 ps
+   * - slow_hot
+     - 4.8
+     - 4.43 to 4.58 (+3.3 %)
+     - 8.02 to 8.13 (+1.4 %)
+     - 45.8 ps
+     - 150.5 ps
+   * - slow_cold
+     - 6.9
+     - 4.69 to 4.83 (+3.0 %)
+     - 7.52 to 7.80 (+3.7 %)
+     - 48.3 ps
+     - 145.5 ps
+   * - fast_cold
+     - 37.1
+     - 3.77 to 4.12 (+9.5 %)
+     - 7.27 to 9.10 (+25.2 %)
+     - 41.2 ps
+     - 58.8 ps
+   * - slow_cold_high
+     - 28.9
+     - 4.75 to 5.06 (+6.6 %)
+     - 8.51 to 10.30 (+20.9 %)
+     - 50.6 ps
+     - 80.8 ps
+   * - fast_hot_low
+     - 9.7
+     - 3.62 to 3.77 (+4.3 %)
+     - 7.02 to 7.38 (+5.2 %)
+     - 37.7 ps
+     - 98.4 ps
+   * - fast_cold_wcs
+     - 46.4
+     - 4.07 to 4.46 (+9.6 %)
+     - 7.64 to 10.21 (+33.6 %)
+     - 44.6 ps
+     - 58.8 ps
+
+G1 and G2 are secants over the stage's own input (G2 = G / G1). Tv2 is the time between the
+slow and the fast buffer outputs at Tin = 0, taken from a development deck of the extracted
+stage 2 alone (below), because the law fit of ``ta_transfer`` reads 128.6 ps at typical
+where the latch inputs are 89.7 ps apart. The crossings moved since the table under
+"Crossings" was made (25.4 and 44.0 % on the cells of that time).
+
+The stage-1 output at 10 ps is 38 to 51 ps at every corner, while Tv2 follows the gates, and
+more so with the supply than with the process: 1.68 and 1.62 times typical at the slow
+corners, 0.655 at fast_cold, and 145.5 against 80.8 ps between 1.08 and 1.32 V at ss and
+-40 C. So x2 = Tin2 / Tv2 at 10 ps is 0.30 to 0.33 at the slow corners, 0.49 at typical and 0.70
+at fast_cold, and the stage-2 latch expands as the law ln((1 + x) / (1 - x)) / 2x says. Stage 1
+adds 9.5 % at fast_cold on its own, half of the allowed error, with x1 near 0.3.
+
+Both terms of the stage-2 law follow the gates. With G2 = 2 tau2 / Tv2 - 1 held, any Tv2 that
+keeps x2 low enough at fast_cold asks for tau2 = (G2 + 1) Tv2 / 2 in proportion, and tau2 then
+grows with the gates to slow_hot, where it sets the stage's latency. On the development deck
+the stage-2 expansion at fast_cold (secant at 42 ps against 8.4 ps) falls from +22 % at
+Tv2 = 58.8 ps to +9 % at 71 ps and to about 0 at 84 ps, so x2 must stay near 0.5 there. That
+needs Tv2 and tau2 about 1.4 times today's at every corner, which costs 0.2 to 0.3 ns of
+stage-2 latency at slow_hot. The alternative of letting G2 fall instead runs into the LSB
+window: the LSB at slow_hot (1.75 ps today) reaches 2.0 ps when G falls by 12 %, and the
+LSB at fast_cold (0.857 ps) reaches 0.8 ps when G rises by 7 %.
+
+We therefore looked for a Tv2 and a tau2 that move less than the gates between fast_cold and
+slow_hot. The development deck runs the extracted ``ta_stage2`` of the present layout alone,
+driven through inverters sized like stage 1's output stage, with conversions at Tin2 = 0,
++-8.4, +-42 and +-47 ps and rst 2.65 ns after the edges. A change is made by editing device
+sizes or adding devices in the extracted netlist, so the wiring stays that of the present
+layout and the figures are estimates. Latency is from the later of a1 and b1 to the later of
+a2 and b2 at Tin2 = 42 ps. The deck is not in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-2 change
+     - Tv2, slow_hot / fast_cold
+     - G2, slow_hot / fast_cold
+     - expansion, fast_cold
+     - latency, slow_hot
+   * - present cells
+     - 150.5 / 58.8 ps
+     - 8.17 / 7.63
+     - +22.1 %
+     - 1598 ps
+   * - 1. fast buffer's timed nmos 0.3 um long
+     - 141.8 / 56.7 ps
+     - 8.67 / 7.83
+     - +27.3 %
+     - 1655 ps
+   * - 2. slow stack as one 0.45 um device
+     - 258.9 / 105.1 ps
+     - 3.57 / 3.62
+     - +5.8 %
+     - 1298 ps
+   * - 3. regeneration devices 0.13 um long
+     - 150.5 / 58.8 ps
+     - 7.74 / 7.02
+     - +23.5 %
+     - 1542 ps
+   * - 4. regeneration devices 0.3 um long
+     - 150.6 / 58.8 ps
+     - 12.66 / 11.71
+     - +18.9 %
+     - 2240 ps
+   * - 5. fast buffer's timed nmos thick-oxide, 2 by 0.45 um
+     - -107.6 / +5.6 ps (-22.0 at typ)
+     - 
+     - 
+     - 
+   * - 6. a 2 by 0.65 um nmos gate in place of each MIM
+     - 150.5 / 58.7 ps
+     - 8.12 / 8.34
+     - +21.5 %
+     - 1577 ps
+   * - 7. output inverters 4 um and 2 um
+     - 158.2 / 61.3 ps
+     - 7.50 / 7.07
+     - +21.8 %
+     - 1531 ps
+   * - 8. stack units 1.0 um, MIMs 4.2 um
+     - 184.8 / 70.9 ps
+     - 8.12 / 7.58
+     - +9.3 %
+     - 1772 ps
+   * - 9. stack units 0.9 um, MIMs 4.6 um
+     - 201.6 / 76.6 ps
+     - 7.93 / 7.49
+     - +5.1 %
+     - 1824 ps
+   * - 10. a 0.5 by 8 um rppd on top of each slow stack, units 1.9 um
+     - 173.7 / 95.9 ps
+     - 6.49 / 3.98
+     - +4.0 %
+     - 1496 ps
+   * - 11. as 10, with a 0.5 by 2 um rppd under each regeneration nmos
+     - 173.7 / 96.1 ps
+     - 8.64 / 5.49
+     - +3.3 %
+     - 1896 ps
+   * - 12. a 0.5 by 16 um rppd, units 3 um, nmos gates in place of the MIMs
+     - 243.2 / 155.1 ps
+     - 4.18 / 2.76
+     - -1.9 %
+     - 1363 ps
+
+Every MOS sizing (1 to 4, 7 to 9) moves Tv2 by 2.46 to 2.63 times and tau2 = (G2 + 1) Tv2 / 2
+by 2.44 to 2.79 times between fast_cold and slow_hot. Attempts 8 and 9, on the latency line that the other
+sizings also follow (about 1.1 ps of latency per ps of tau2), show the price of meeting the
+flatness by size: 174 to 226 ps more at slow_hot. The thick-oxide device (5) slows far more
+than the thin-oxide ones at the slow corners, but hardly differs at fast_cold, so it cannot
+lift Tv2 there. A gate capacitor (6) grows with the thinner oxide of ff while the MIM shrinks
+with the bcs corner, which brings the tau2 ratio from 2.72 to 2.50, too little alone. A poly
+resistor in the slow stack (10, 12) gives the Tv2 that we want, 1.57 to 1.81 times between the
+corners, because rppd moves only +-10 % with the corner and 170 ppm/K with temperature. It
+leaves tau2 to the gates, so G2 falls at fast_cold to below what the gain floor allows (a
+two-stage gain under 20 for G2 below about 5.6). A resistor under the regeneration devices
+(11) lengthens tau2 at every corner alike and does not change its ratio.
+
+Two of the sizings were drawn (``make layout``) and run through the flow, and neither was
+kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage 2 as drawn
+     - ``ta_transfer``, fast_cold
+     - ``ta_transfer``, slow_hot
+     - ``stage2_gain``, typ / slow_hot / slow_cold / fast_cold
+   * - present cells (units 1.3 um, MIMs 2.9 um)
+     - gain 27.2 to 37.5, 37.1 %
+     - gain 35.4 to 37.3, 4.8 %
+     - 7.52 / 7.28 / 6.81 / 7.76
+   * - units 0.9 um, MIMs 4.6 um
+     - gain 23.2 to 26.9, 15.9 % (G1 +12.2 %, G2 +3.3 %)
+     - gain 29.5 to 30.5, 2.9 %
+     - 6.06 / 5.94 / 5.23 / 6.07
+   * - units 0.9 um, MIMs 5.2 um
+     - gain 28.7 to 34.4, 20.2 % (G1 +12.1 %, G2 +7.3 %)
+     - stage 2 undecided inside the cycle from 6 ps on, run fails
+     - 7.73 / 7.72 / 7.14 / 7.65
+
+Both passed ``signoff run`` of ``signoff/ta_stage2.toml``. The first meets the flatness at
+fast_cold but its gain at slow_hot falls by 17 %, which would put the LSB there near 2.1 ps,
+and its stage-2 latency at slow_hot grows by 89 ps (development deck on its extraction). The
+second restores the gain and misses the flatness by a little, because stage 1 expanded by
+12 % instead of 9.5 % with the narrower stack units on its outputs, and its latency at
+slow_hot grows by 346 ps, more than the cycle allows. ``tdc_timing``, ``tdc_sweep`` and the crossings were not
+run on either.
+
+The row stays missed with the present cells. It can close in one of three ways, each outside
+what stage 2 alone can do within its present latency: 0.2 to 0.3 ns more stage-2 time at the
+slow corners, once the rest of the timeline gives it up; a Tv2 and a tau2 that both move less
+than the gates, for example poly resistors in the slow stacks with a latch whose regeneration
+does not follow the gates, which the layout generator cannot draw today (it places MOS and
+MIM only); or a more linear front end, since stage 1 and the input pair take 9.5 to 12 % of
+the 20 % at fast_cold and stage 2 alone would then need only a Tv2 about 10 % larger there.
+
 Offset
 ------
 
@@ -637,6 +855,15 @@ before the next ref edge at every corner.
 **Input pair over budget.** ref to a was 77 ps against 60 ps. With the arm in place of the rst
 device in the set gate's stack it is 65 ps, and a falls 79 ps after rst (it was 152 ps) with a
 direct rst nmos on the output and a 4 um pull-up on the set node.
+
+**Stage-2 gain expansion at fast_cold (open, twelve attempts on the development deck, two
+drawn).** The stage-1 output range is the same at every corner, while Tv2 shrinks with the
+gates to 58.8 ps at fast_cold, so x2 reaches 0.70 at 10 ps and stage 2 alone expands by
+25 %. Keeping x2 near 0.5 there by size needs a Tv2 and tau2 about 1.4 times larger at every
+corner, and 0.2 to 0.3 ns more stage-2 latency at slow_hot. No MOS choice of length, stack,
+oxide or capacitor changed how Tv2 and tau2 move between the corners by more than 10 %, and a
+poly resistor fixes only Tv2. The attempts and their figures are under "Flatness at the fast
+corner". Test: ``gain_flatness`` at every corner and at the crossings.
 
 Delay line, flip-flops and reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

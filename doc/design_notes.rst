@@ -331,9 +331,9 @@ where the latch inputs are 89.7 ps apart. The crossings moved since the table un
 The stage-1 output at 10 ps is 38 to 51 ps at every corner, while Tv2 follows the gates, and
 more so with the supply than with the process: 1.68 and 1.62 times typical at the slow
 corners, 0.655 at fast_cold, and 145.5 against 80.8 ps between 1.08 and 1.32 V at ss and
--40 C. So x2 = Tin2 / Tv2 at 10 ps is 0.30 to 0.33 at the slow corners, 0.49 at typical and 0.70
-at fast_cold, and the stage-2 latch expands as the law ln((1 + x) / (1 - x)) / 2x says. Stage 1
-adds 9.5 % at fast_cold on its own, half of the allowed error, with x1 near 0.3.
+-40 C. So x2 = Tin2 / Tv2 at 10 ps is 0.30 to 0.33 at the slow corners, 0.49 at typical and
+0.70 at fast_cold, and the stage-2 latch expands as the law ln((1 + x) / (1 - x)) / 2x says.
+Stage 1 adds 9.5 % at fast_cold on its own, half of the allowed error, with x1 near 0.3.
 
 Both terms of the stage-2 law follow the gates. With G2 = 2 tau2 / Tv2 - 1 held, any Tv2 that
 keeps x2 low enough at fast_cold asks for tau2 = (G2 + 1) Tv2 / 2 in proportion, and tau2 then
@@ -426,19 +426,37 @@ a2 and b2 at Tin2 = 42 ps. The deck is not in the project.
      - 4.18 / 2.76
      - -1.9 %
      - 1363 ps
+   * - 13. a 0.5 by 5.5 um rppd, units 1.6 um, 2 by 0.65 um nmos gates for the MIMs
+     - 164.8 / 81.2 ps
+     - 7.03 / 5.27
+     - +6.8 %
+     - 1510 ps
+   * - 14. as 13, with 2.5 by 0.65 um nmos gates
+     - 164.8 / 81.2 ps
+     - 7.56 / 5.70
+     - +5.8 %
+     - 1583 ps
 
 Every MOS sizing (1 to 4, 7 to 9) moves Tv2 by 2.46 to 2.63 times and tau2 = (G2 + 1) Tv2 / 2
-by 2.44 to 2.79 times between fast_cold and slow_hot. Attempts 8 and 9, on the latency line that the other
-sizings also follow (about 1.1 ps of latency per ps of tau2), show the price of meeting the
-flatness by size: 174 to 226 ps more at slow_hot. The thick-oxide device (5) slows far more
-than the thin-oxide ones at the slow corners, but hardly differs at fast_cold, so it cannot
-lift Tv2 there. A gate capacitor (6) grows with the thinner oxide of ff while the MIM shrinks
-with the bcs corner, which brings the tau2 ratio from 2.72 to 2.50, too little alone. A poly
-resistor in the slow stack (10, 12) gives the Tv2 that we want, 1.57 to 1.81 times between the
-corners, because rppd moves only +-10 % with the corner and 170 ppm/K with temperature. It
-leaves tau2 to the gates, so G2 falls at fast_cold to below what the gain floor allows (a
-two-stage gain under 20 for G2 below about 5.6). A resistor under the regeneration devices
-(11) lengthens tau2 at every corner alike and does not change its ratio.
+by 2.44 to 2.79 times between fast_cold and slow_hot. Attempts 8 and 9, on the latency line
+that the other sizings also follow (about 1.1 ps of latency per ps of tau2), show the price of
+meeting the flatness by size: 174 to 226 ps more at slow_hot. The thick-oxide device (5) slows
+far more than the thin-oxide ones at the slow corners, but hardly differs at fast_cold, so it
+cannot lift Tv2 there. A gate capacitor (6) grows with the thinner oxide of ff while the MIM
+shrinks with the bcs corner, which brings the tau2 ratio from 2.72 to 2.50, too little alone.
+A poly resistor in the slow stack (10, 12) gives the Tv2 that we want, 1.57 to 1.81 times
+between the corners, because rppd moves only +-10 % with the corner and 170 ppm/K with
+temperature. It leaves tau2 to the gates, so G2 falls at fast_cold to below what the gain
+floor allows (a two-stage gain under 20 for G2 below about 5.6). A resistor under the
+regeneration devices (11) lengthens tau2 at every corner alike and does not change its ratio.
+
+Attempts 13 and 14 take the resistor only as far as the gain allows. Attempt 14 holds the
+latency at slow_hot and would give about 19 to 20 % at fast_cold (its stage-2 expansion of
+5.8 % on the development deck with stage 1's 9.5 %), but G2 falls by 25 % at fast_cold and by
+7.5 % at slow_hot. The two-stage gain at fast_cold would then be about 20.5, on the
+specification's floor, and at fast_cold_wcs (G2 of 5.0 on the same deck) below it. It would
+also need rppd devices and MOS capacitors in the stage-2 drawing and a review of a slow
+buffer limited by a resistor against the vernier technique, so it was not drawn.
 
 Two of the sizings were drawn (``make layout``) and run through the flow, and neither was
 kept:
@@ -468,8 +486,8 @@ fast_cold but its gain at slow_hot falls by 17 %, which would put the LSB there 
 and its stage-2 latency at slow_hot grows by 89 ps (development deck on its extraction). The
 second restores the gain and misses the flatness by a little, because stage 1 expanded by
 12 % instead of 9.5 % with the narrower stack units on its outputs, and its latency at
-slow_hot grows by 346 ps, more than the cycle allows. ``tdc_timing``, ``tdc_sweep`` and the crossings were not
-run on either.
+slow_hot grows by 346 ps, more than the cycle allows. ``tdc_timing``, ``tdc_sweep`` and the
+crossings were not run on either.
 
 The row stays missed with the present cells. It can close in one of three ways, each outside
 what stage 2 alone can do within its present latency: 0.2 to 0.3 ns more stage-2 time at the
@@ -856,7 +874,7 @@ before the next ref edge at every corner.
 device in the set gate's stack it is 65 ps, and a falls 79 ps after rst (it was 152 ps) with a
 direct rst nmos on the output and a 4 um pull-up on the set node.
 
-**Stage-2 gain expansion at fast_cold (open, twelve attempts on the development deck, two
+**Stage-2 gain expansion at fast_cold (open, fourteen attempts on the development deck, two
 drawn).** The stage-1 output range is the same at every corner, while Tv2 shrinks with the
 gates to 58.8 ps at fast_cold, so x2 reaches 0.70 at 10 ps and stage 2 alone expands by
 25 %. Keeping x2 near 0.5 there by size needs a Tv2 and tau2 about 1.4 times larger at every

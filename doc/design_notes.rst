@@ -458,6 +458,17 @@ specification's floor, and at fast_cold_wcs (G2 of 5.0 on the same deck) below i
 also need rppd devices and MOS capacitors in the stage-2 drawing and a review of a slow
 buffer limited by a resistor against the vernier technique, so it was not drawn.
 
+The latency that all of this trades against is mostly the completion of the winning latch
+node. At slow_hot and Tin2 = 0 (development deck) the later latch input arrives 277 ps after
+a1, the winning node crosses mid-rail 529 ps after a1, and b2 rises only at 1430 ps, because
+the completion gate needs that node a pmos threshold below the losing one, which itself sits
+near 0.85 V. Smaller series nmos and a weaker w pmos in the completion gate, or a 3 um pmos
+pair, moved the latency by -17 to +52 ps. Regeneration pmos of 1 to 1.5 um, with larger MIMs,
+stayed within 35 ps of the latency that the other sizings give for the same tau2. A faster
+stage 2 at the same tau2 needs a completion scheme that fires on a smaller difference, which
+the earlier latency attempts (under "Front end and amplifier stages") could not make reset in
+time.
+
 Two of the sizings were drawn (``make layout``) and run through the flow, and neither was
 kept:
 

@@ -270,9 +270,8 @@ proc model::write_params {path corner front stage2 quantizer} {
 }
 
 # Runs the code-density testbench on the model and returns its output.
-proc model::run_density {folder params} {
+proc model::run_density {folder params samples} {
     variable root
-    variable samples
     variable seed
     variable gain_tins
     set points [open [file join $folder gain_points.txt] w]
@@ -415,10 +414,21 @@ proc model::main {} {
     set params [file join $folder model_params.txt]
     write_params $params $::env(SIGNOFF_CORNER) $front $stage2 $quantizer
 
-    set text [run_density $folder $params]
-    lassign [dnl [code_counts $text]] dnl_lsb dnl_signed dnl_error
-    if {$dnl_error >= $dnl_error_max} {
-        error "DNL estimate error $dnl_error LSB, not under $dnl_error_max: more samples"
+    # A code twice as wide as the others (a threshold on top of its neighbour) raises the
+    # estimate's error by its square root, so the density runs again with four times the
+    # samples, at most twice.
+    variable samples
+    set count $samples
+    for {set attempt 1} {1} {incr attempt} {
+        set text [run_density $folder $params $count]
+        lassign [dnl [code_counts $text]] dnl_lsb dnl_signed dnl_error
+        if {$dnl_error < $dnl_error_max} {
+            break
+        }
+        if {$attempt == 3} {
+            error "DNL estimate error $dnl_error LSB with $count samples, not under $dnl_error_max"
+        }
+        set count [expr {$count * 4}]
     }
     set model [dict create]
     foreach {tin tout} [model_points $text [concat $gain_tins [lmap t $gain_tins {expr {-$t}}]]] {

@@ -12,6 +12,7 @@ namespace eval quantizer {
     variable offset_from -0.5
     variable offset_to 0.75
     variable offset_spread 0.04
+    variable outlier 0.25
     variable rounds 14
     variable resolution 0.5
 
@@ -377,9 +378,12 @@ proc quantizer::offset_probes {predictions tap} {
 # common offset and a spread, so the brackets bound the common offset, and each window is
 # its prediction plus that bound, widened by twice the spread. The spread is half of any
 # disagreement between the brackets, plus offset_spread taps for the part that the probes
-# of the offset round could not see.
+# of the offset round could not see. While the brackets disagree by more than outlier taps,
+# the one furthest out is left out (a threshold that is not where its tap says, down to
+# half the line), so that it alone falls back to its bracket.
 proc quantizer::windows {brackets predictions tap} {
     variable offset_spread
+    variable outlier
     set windows [lrepeat [llength $brackets] {}]
     foreach line [lines] {
         set lows {}
@@ -390,8 +394,21 @@ proc quantizer::windows {brackets predictions tap} {
             lappend lows [expr {$low - $predicted}]
             lappend highs [expr {$high - $predicted}]
         }
-        set low [tcl::mathfunc::max {*}$lows]
-        set high [tcl::mathfunc::min {*}$highs]
+        set lows [lsort -real $lows]
+        set highs [lsort -real $highs]
+        set keep [expr {([llength $line] + 1) / 2}]
+        while {[lindex $lows end] - [lindex $highs 0] > $outlier * $tap
+                && [llength $lows] > $keep && [llength $highs] > $keep} {
+            set middle_low [lindex $lows [expr {[llength $lows] / 2}]]
+            set middle_high [lindex $highs [expr {[llength $highs] / 2}]]
+            if {[lindex $lows end] - $middle_low >= $middle_high - [lindex $highs 0]} {
+                set lows [lrange $lows 0 end-1]
+            } else {
+                set highs [lrange $highs 1 end]
+            }
+        }
+        set low [lindex $lows end]
+        set high [lindex $highs 0]
         set spread [expr {max(0.0, ($low - $high) / 2.0) + $offset_spread * $tap}]
         foreach bit $line {
             set predicted [lindex $predictions $bit-1]

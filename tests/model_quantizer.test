@@ -263,6 +263,15 @@ test predict-one-side {a prediction run without its conversion at +600 ps fails}
     list [catch {quantizer::predict [list [list -600.0 -600.0 [lrepeat 15 0] 300 0 $edges_low]]} message] $message
 } -result {1 {no conversion at Tq = 600.0 ps to predict from}}
 
+test windows-outlier {a bracket a tap out is left out of its line's offset and falls back alone} -body {
+    set brackets [concat [lrepeat 8 {-1.0 1.0}] [lrepeat 3 {9.0 11.0}] {{40.0 80.0}} [lrepeat 3 {9.0 11.0}]]
+    set windows [quantizer::windows $brackets [lrepeat 15 0.0] 40.0]
+    set fitted [quantizer::fit_windows $brackets $windows]
+    lmap window [list [lindex $windows 0] [lindex $windows 8] [lindex $windows 11] [lindex $fitted 11] [lindex $fitted 8]] {
+        lmap value $window {format %.1f $value}
+    }
+} -result {{-4.2 4.2} {5.8 14.2} {5.8 14.2} {40.0 80.0} {9.0 11.0}}
+
 test search-typical {every threshold within a quarter ps, as the midpoint of a 0.5 ps bracket} -body {
     set result [search_case steps_typical.txt]
     errors [dict get $result thresholds] [read_steps steps_typical.txt]

@@ -5,7 +5,7 @@
 
 * Each conversion is a short transient of its own at Tin = tin, and the next Tin follows
 * from the results so far: a secant step out from 0 until Tout changes sign (within
-* +-12 ps), then regula falsi (Illinois) inside the bracket, at most 8 conversions.
+* +-20 ps), then regula falsi (Illinois) inside the bracket, at most 10 conversions.
 * The search state is kept in shell variables, because every transient starts a new plot.
 * A missing a2 or b2 edge fails the bench: its measure fails and its point reads "missing".
 .control
@@ -20,7 +20,7 @@ set ta = 0
 set ya = 0
 set tb = 0
 set yb = 0
-repeat 8
+repeat 10
   alterparam tin = $t_next
   reset
   tran 1p 3.6n 0 20p
@@ -54,7 +54,7 @@ repeat 8
     let y0 = y
     let phase = 1
   else
-    * not bracketed yet: secant step with 30 % overshoot, at least 2 ps, clamped to 12 ps
+    * not bracketed yet: secant step with 30 % overshoot, at least 2 ps, clamped to 20 ps
     if phase eq 1
       if y * y0 lt 0
         let ta = t0
@@ -74,10 +74,10 @@ repeat 8
           let stride = 2
         end
         let next = tin + towards * stride
-        if abs(next) gt 12
-          let next = 12 * towards
+        if abs(next) gt 20
+          let next = 20 * towards
         end
-        if (slope le 0) or (abs(tin) ge 12)
+        if (slope le 0) or (abs(tin) ge 20)
           let done = 1
         end
         let t0 = tin

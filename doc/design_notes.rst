@@ -268,28 +268,287 @@ The offset is taken before any trim, from ``ta_offset`` with 30 fixed-seed misma
 at typical. For each sample, the sign-off command loads the kit's mismatch libraries and each
 MOS draws its threshold (3.9 mV um for nmos and 2.2 mV um for pmos, over the square root of
 W L), its mobility (0.5 and 0.33 % um), and its W and L (4 nm and 2 nm, absolute). The MIM
-capacitors draw 1 % um of area.
+capacitors draw 1 % um of area. The draws follow the order of the devices in the netlist, so
+every change of the layout (which renumbers the extracted devices) gives each sample new draws.
+A 30-sample sigma is itself uncertain by about 13 % (one sigma), so we design to the sigma
+predicted from the sensitivities below.
 
-To see where the offset comes from, every device of the input pair and both stages was
-shifted by 10 mV of threshold and by 1 % of mobility in turn (``alter`` on the model instance,
-Tin = 0, referred to the input with the measured gain), and the L and W draws were converted
-to an equivalent threshold on a one-device deck, because altering L on a compiled model
-instance had no effect. On the cells of the first landing this linear sum gave 2.46 ps
-against 3.09 ps measured, and it predicted the worst sample (-6.78 ps) as -6.34 ps. Its
-largest term was one stage-1 latch regeneration nmos (1 um by 0.3 um), which drew 2 sigma
-weak in both threshold and mobility (-1.70 ps); the stage-1 latches gave -3.85 ps of that
-sample. By group, the sigma was 1.43 ps for the stage-1 latches, 0.98 ps for the stage-1
-completion gates, 0.90 ps for each input-pair half, 0.71 and 0.64 ps for the stage-1 slow and
-fast buffers, and 0.63 ps for the stage-2 latches.
+Sensitivities
+~~~~~~~~~~~~~
 
-Two lessons set the present sizes. The kit's L sigma is absolute, so a short-channel pmos on
-the timed path (the input pair's 6 um output pmos, the buffers' 2 um output pmos) carries
-6 to 7 mV of threshold-equivalent mismatch at any width; only a longer channel helps it. An
-nmos at 0.13 um has little L mismatch, so area helps there. The short-channel regeneration
-devices that make the gain follow the corners (next section) are the offset's weak point: at
-0.5 um by 0.13 um one stage-1 regeneration nmos moved the input by 0.74 ps for 10 mV (15 mV
-sigma), and the 30 samples read 4.84 ps (schematic, development run). At 1 um, with the
-capacitor enlarged to keep tau, they read 4.29 ps on the drawn stages (last sign-off run, extracted).
+Each device of the input pair and both stages is shifted by 10 mV of threshold and by 1 % of
+mobility in turn (``alter`` of ``delvto`` and ``factuo`` on the model instance, Tin = 0,
+typical models without mismatch, extracted stages), and the change of t(b2) - t(a2) is
+referred to the input with the gain measured at +-2 ps on the same deck. Altering L on a
+compiled instance has no effect, so a one-device deck converts the 2 nm L and 4 nm W draws
+into an equivalent threshold for each size, from the drain current at a gate drive of 1.2 V and
+a drain voltage of 0.6 V (magnitudes). Each device's sigma is then its sensitivity times the kit's sigma for its size,
+and the terms add in root sum of squares.
+
+The linear model holds. Fed with each sample's own draws (printed from the sample's deck),
+it reproduces the 30 samples with a correlation of 0.976 on the cells before this change
+(3.91 ps predicted against 3.68 ps measured) and 0.966 on the present cells (29 samples,
+3.47 ps predicted against 3.04 ps measured). The W and L
+conversion matters: taken at 0.8 V instead of 1.2 V it understates the pmos L term and the
+correlation falls to 0.93.
+
+The L draw dominates every short-channel pmos: at 0.13 um it is worth 11 to 12 mV of
+threshold at any width, against 2.2 to 4.3 mV of threshold sigma, and at 0.2 um it is worth
+4.5 mV. For nmos it is worth 1 to 1.5 mV, so area helps there.
+
+By group, in ps at the input (1 sigma), before (the cells of the landing, the last CI run's
+3.68 ps) and now. Both are full runs over the input pair and both stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - Now
+   * - Input pair, both halves
+     - 1.49
+     - 0.97
+   * - Stage-1 vernier buffers (slow and fast)
+     - 1.64
+     - 1.29
+   * - Stage-1 latches
+     - 3.70
+     - 2.43
+   * - Stage-1 completion gates
+     - 1.12
+     - 0.95
+   * - Stage-1 flag and dummy gates
+     - 0.04
+     - 0.02
+   * - Stage 2, all devices
+     - 1.43
+     - 1.45
+   * - Total (root sum of squares)
+     - 4.68
+     - 3.39
+
+The largest single terms, per device (each has a twin with the same term):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+   * - Stage-1 regeneration nmos on the fast side (xlatch_p/xn2b, xlatch_n/xn1b)
+     - 2.16 ps (1 um, 0.18 ps/mV)
+     - 0.42 ps (4 um, 0.07 ps/mV)
+   * - Stage-1 input switch on the fast side (xlatch_p/xn2a, xlatch_n/xn1a)
+     - 0.89 ps (0.11 ps/mV)
+     - 1.39 ps (0.17 ps/mV)
+   * - Input pair output pmos (xo_p1)
+     - 0.87 ps (6/0.13 um)
+     - 0.47 ps (9/0.2 um)
+   * - Stage-2 regeneration nmos on the fast side
+     - 0.85 ps
+     - 0.86 ps
+   * - Other stage-1 regeneration nmos (xlatch_p/xn1b, xlatch_n/xn2b)
+     - 0.81 ps
+     - 0.43 ps
+   * - Stage-1 regeneration pmos (xlatch_p/xp1b, xlatch_n/xp2b)
+     - 0.76 ps
+     - 0.67 ps
+   * - Stage-1 buffer output pmos (xo_p), fast and slow
+     - 0.73 and 0.68 ps (2/0.13 um)
+     - 0.45 and 0.34 ps (3/0.2 um)
+   * - Completion-gate pmos (xz_p2)
+     - 0.62 ps (2/0.15 um)
+     - 0.42 ps (2.6/0.2 um)
+   * - Input pair set nmos (xs_n1)
+     - 0.58 ps (3 um)
+     - 0.44 ps (6 um)
+
+In each latch the regeneration nmos and the input switch on the side of the fast buffer are
+in series and carry the head start Tv of that side, so one of the pair sets how far the node
+falls before the slow edge arrives. Once the regeneration nmos was four times wider, the
+input switch became the narrow device of the stack and its sensitivity rose from 0.11 to
+0.17 ps/mV.
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Why
+   * - Stage-1 regeneration nmos (xn1b, xn2b)
+     - 1/0.13 um
+     - 4/0.13 um
+     - threshold and mobility sigma halved
+   * - Stage-1 latch MIM
+     - 4.0 by 4.0 um
+     - 6.0 by 6.0 um
+     - holds tau1 and G1 with the stronger regeneration
+   * - Stage-1 buffer output pmos (xo_p)
+     - 2/0.13 um
+     - 3/0.2 um
+     - L draw
+   * - Completion-gate pmos (xz_p1, xz_p2)
+     - 2/0.15 um
+     - 2.6/0.2 um
+     - L draw
+   * - Input pair output pmos (xo_p1)
+     - 6/0.13 um
+     - 9/0.2 um
+     - L draw
+   * - Input pair set nmos (xs_n1)
+     - 3/0.13 um
+     - 6/0.13 um
+     - threshold sigma
+
+Stage 1 is now 31.90 by 59.14 um. On the extracted stage alone (``signoff run`` of
+``signoff/ta_stage1.toml``) G1 is 4.68 / 4.78 / 4.95 / 4.18 at typ / slow_hot / slow_cold /
+fast_cold, against 4.55 / 4.69 / 4.86 / 4.11 before, so fast_cold rises by 1.7 % and
+slow_hot by 1.9 %. The law fits of ``ta_transfer`` give G1 4.25 / 4.49 / 4.67 at typ,
+slow_hot and slow_cold.
+
+The stage-1 latency moved little (development deck of the input pair and both extracted
+stages at Tin = 0 and +-9.8 ps). From a to the later of a1 and b1 it is 1.006 to 1.035 ns at
+slow_hot (1.027 to 1.055 ns before) and 0.619 to 0.647 ns at typ (0.616 to 0.644 ns). The
+input pair is slower, from ref to a 135 ps at slow_hot (114 ps before) and 101 ps at typ
+(84 ps), because of the larger set nmos and output pmos; the arm latch is unchanged, so the
+input pair arms as before. From ref to the later stage-1 output the total is the same at
+slow_hot (1.142 to 1.170 ns) and 20 ps longer at typ.
+
+The two-stage transfer (``signoff sim`` of ``ta_transfer``, extracted stages) before (the
+last CI run) and now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain, before
+     - gain, now
+     - gain_flatness, before
+     - gain_flatness, now
+   * - typ
+     - 32.4 to 36.9
+     - 32.1 to 37.3
+     - 13.6 %
+     - 15.3 %
+   * - slow_hot
+     - 35.4 to 37.3
+     - 35.5 to 37.3
+     - 4.8 %
+     - 4.9 %
+   * - slow_cold
+     - 35.0 to 37.7
+     - 34.7 to 37.2
+     - 6.9 %
+     - 6.4 %
+   * - fast_cold
+     - 27.2 to 37.5
+     - 27.0 to 37.0
+     - 37.1 %
+     - 35.6 %
+
+The flatness at typ grows because stage 1 gives a little more at 10 ps, so stage 2 sees a
+larger input there. ``tdc_timing`` at slow_hot (``signoff sim``, both runs made for this
+comparison) loses the same three cases as before (those after -50, -20 and +20 ps) and gives a
+worst conversion of 3.276 ns and a worst reset of 3.972 ns where cases convert, against 3.278
+and 3.974 ns on the cells before.
+
+Attempts
+~~~~~~~~
+
+Every figure is from ``signoff run`` of ``signoff/ta_stage1.toml`` (extracted, G1 at typ /
+slow_hot / slow_cold / fast_cold) unless named otherwise. na is the input switch, nb the
+regeneration nmos, C the side of the MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-1 latch
+     - G1
+     - Result
+   * - na 2 um, nb 1 um, C 4.0 um (before)
+     - 4.55 / 4.69 / 4.86 / 4.11
+     - fast_cold / slow_hot 0.876
+   * - na 4 um, nb 3 um, C 5.5 um
+     - 4.98 / 4.86 / 4.69 / 4.59
+     - a wider input switch costs G1 at the slow corners (fast_cold / slow_hot 0.94), not kept
+   * - na 2 um, nb 3 um, C 5.5 um
+     - 5.14 / 5.22 / 5.38 / 4.59
+     - tracking kept (0.879), G1 too high
+   * - na 2 um, nb 3 um, C 5.0 um
+     - 4.35 / 4.33 / 4.42 / 3.93
+     - under the row's 4 at fast_cold
+   * - na 2 um, nb 4 um, C 6.0 um
+     - 4.69 / 4.74 / 4.87 / 4.21
+     - ``ta_offset`` 3.86 ps over 30 samples (new draws)
+   * - na 2 um, nb 4 um, C 5.9 um
+     - 5.08 / 5.15 / 5.37 / 4.52
+     - the cell is 0.3 um narrower, the slow buffer's output loses 0.7 fF and Tv falls
+   * - na 2 um, nb 4 um, C 5.55 um
+     - 4.84 / 4.90 / 5.03 / 4.35
+     - G1 too high
+   * - nb 4 um, C 6.0 um, pmos at 0.2 um, input pair (kept)
+     - 4.68 / 4.78 / 4.95 / 4.18
+     - fast_cold / slow_hot 0.874
+   * - as kept, na 4 um
+     - 4.49 / 4.38 / 4.19 / 4.15
+     - slow_cold falls by 15 %, not kept
+   * - as kept, na 3/0.2 um
+     - 4.65 / 4.64 / 4.39 / 4.23
+     - slow_cold falls by 11 %, not kept
+   * - as kept, regeneration pmos 3/0.2 um
+     - 4.19 / 4.11 / 3.97 / 3.92
+     - under the row's 4 at two corners, not kept
+   * - as kept, only the fast side's input switch at 4 um
+     - 3.86 / 3.78 / 3.82 / 3.58
+     - fast_cold / slow_hot 0.95 and G1 under 4, not kept
+   * - as kept, na 4 um, buffer output pmos 6/0.2 um
+     - 3.89 / 3.71 / 3.32 / 3.73
+     - a faster edge into the latch makes it worse, not kept
+   * - as kept, na 4 um, buffer output pmos 2/0.2 um
+     - 4.92 / 4.87 / 4.85 / 4.43
+     - fast_cold / slow_hot 0.91
+   * - as kept, na 4 um, buffer output pmos 1.5/0.2 um
+     - 5.31 / 5.32 / 5.45 / 4.68
+     - tracking back to 0.88, G1 too high
+   * - the same, C 5.5 um
+     - 5.55 / 5.55 / 5.75 / 4.84
+     - the cell is 0.1 um narrower and Tv falls, G1 higher still
+   * - the same, C 5.0 um
+     - 4.19 / 4.12 / 4.13 / 3.78
+     - tracking 0.92 at the lower gain, not kept
+
+The input switch cannot be made larger without breaking the gain over the corners, even on
+the fast side alone, and it is now the largest term. A slower edge from a weaker buffer pmos
+restores the tracking only at a G1 about 15 % too high, and with a smaller MIM to bring G1
+back the tracking is lost again. A longer regeneration pmos does the
+same. With the switch at 2 um, a regeneration nmos of 3 to 6 um gives nearly the same sum
+for the pair, because the narrower device of the stack takes the sensitivity.
+
+The 30 samples on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ta_offset`` on the present cells (extracted stages) gives 29 samples with a sigma of
+3.04 ps, and sample 26 lies beyond the bench's +-12 ps search: Tout is -19.8 ps at Tin =
++12 ps. Swept by hand with that sample's draws, its stage 1 crosses zero at +7.8 ps and the
+two stages at about +12.6 ps. The linear model gives +11.9 ps: +4.6 ps from the stage-1
+latches (the input switches xlatch_p/xn2a +1.53 ps, xlatch_n/xn1a +1.40 ps and xlatch_p/xn1a
++1.13 ps), +2.6 ps from the stage-2 latches, +2.0 ps from the stage-1 fast buffers and
++1.4 ps from the completion gates. It is a tail sample (3.5 sigma of the predicted 3.39 ps)
+with many terms of one sign, not a failure of the circuit. The row reads "not measured"
+until the layout or the bench changes the draws.
+
+Before this change the worst of the 30 samples was sample 24 at +7.91 ps (predicted
++9.16 ps), with +7.99 ps from the stage-1 latches, of which +4.23 ps came from one
+regeneration nmos (xlatch_n/xn1b, 1 um).
+
+What is left: the stage-1 input switches (1.39 ps each) and the stage-2 latches (1.37 ps
+together) are the largest terms now, and at 3.39 ps the predicted sigma is still above the
+3 ps limit and the 2.4 ps target. A 30-sample run on these cells passes the limit only by
+the luck of the draws.
 
 Layout
 ------

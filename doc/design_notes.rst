@@ -797,6 +797,231 @@ together) are the largest terms now, and at 3.39 ps the predicted sigma is still
 3 ps limit and the 2.4 ps target. A 30-sample run on these cells passes the limit only by
 the luck of the draws.
 
+Stage 2
+~~~~~~~
+
+Before this change stage 2 added 1.45 ps at the input, and 1.37 ps of it came from the two
+latches. In each latch the regeneration nmos on the fast side (xlatch_p/xn2b and
+xlatch_n/xn1b, 0.5 by 0.15 um) took 0.86 ps alone, the one on the slow side 0.34 ps, the
+regeneration pmos 0.19 ps and the input switch on the fast side 0.17 ps. The ratio of the
+nmos regeneration strength to the pmos one and to the input switch sets how tau2 follows the
+corners, so the pair can only grow together, with the MIM grown to hold tau2.
+
+Every figure below is G2 from ``signoff run`` of ``signoff/ta_stage2.toml`` (extracted, typ /
+slow_hot / slow_cold / fast_cold) unless named otherwise. nb and pb are the regeneration nmos
+and pmos, na the input switch, C the side of the MIM. The stage-2 latency is from the earlier of
+a1 and b1 to the later of a2 and b2 on a development deck (input pair and both extracted stages, slow_hot,
+Tin = -9.8 ps); Tout is t(b2) - t(a2) on the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-2 latch
+     - G2
+     - Result
+   * - nb 0.5/0.15, pb 0.5/0.15, na 2 um, C 2.9 um (before)
+     - 7.52 / 7.28 / 6.81 / 7.76
+     - latency 1683 ps, Tout -362.1 ps
+   * - nb 2 um, C 5.0 um
+     - 4.83 / 4.29 / 3.72 / 5.44
+     - under 4 at slow_cold, fast_cold / slow_hot 1.27 against 1.07
+   * - nb 2 um, C 6.5 um
+     - 5.66 / 5.24 / 4.58 / 6.17
+     - fast_cold / slow_hot 1.18
+   * - nb 2 um, na 8 um, C 6.5 um
+     - 4.33 / 3.85 / 3.08 / 5.03
+     - a wider switch costs the slow corners, as in stage 1
+   * - nb 1 um, C 3.6 um
+     - 5.12 / 4.67 / 4.07 / 5.63
+     - fast_cold / slow_hot 1.21
+   * - nb 1/0.3 um, C 2.9 um
+     - 6.22 / 5.99 / 4.71 / 6.39
+     - tracking of fast_cold and slow_hot kept, slow_cold falls to 0.76 of typ (0.91 before)
+   * - nb 0.7/0.21 um, C 2.9 um
+     - 6.40 / 6.15 / 5.10 / 6.62
+     - slow_cold 0.80 of typ
+   * - nb 1/0.3 um, pb 0.7/0.21 um, C 2.9 um
+     - 6.10 / 5.75 / 4.35 / 6.39
+     - slow_cold worse still
+   * - nb and pb 1 um, C 4.1 um
+     - 4.18 / 3.91 / 3.47 / 4.44
+     - the MIM is less than half of the node load, so it must grow by more than the devices
+   * - nb and pb 1 um, C 5.2 um
+     - 5.25 / 5.06 / 4.62 / 5.40
+     - fast_cold / slow_hot 1.07 as before, G2 low
+   * - nb and pb 1 um, C 6.8 and 7.0 um
+     - none
+     - the layout generator stops (xdummy_n/w and xdummy_p/w would need two tracks)
+   * - nb and pb 1 um, C 6.6 um
+     - 7.05 / 7.00 / 6.54 / 7.04
+     - stage 2 1.21 ps, total 3.29 ps predicted; G2 low at slow_hot
+   * - nb and pb 0.9 um, C 6.6 um
+     - 7.90 / 7.90 / 7.45 / 7.84
+     - G2 too high
+   * - nb and pb 0.95 um, C 6.6 um
+     - 7.45 / 7.42 / 6.96 / 7.41
+     - ``ta_transfer`` typ 32.19 to 36.81 (14.4 %), slow_hot 36.39 to 38.33 (5.2 %), but b2 is missing at +15 ps and t(a2) comes 48 ps later
+   * - nb and pb 0.97 um, C 6.6 um
+     - 7.28 / 7.25 / 6.78 / 7.26
+     - latency 1703 ps (20 ps longer), Tout -361.6 ps; ``ta_transfer`` slow_hot 35.47 to 37.44 (5.0 %), fast_cold 26.07 to 33.94 (30.1 %)
+   * - nb and pb 0.97 um, na 2.5 um, C 6.6 um
+     - 7.15 / 7.08 / 6.54 / 7.18
+     - latency 1647 ps, Tout -354.5 ps
+   * - nb and pb 0.94 um, na 2.5 um, C 6.6 um
+     - 7.40 / 7.34 / 6.80 / 7.42
+     - latency 1690 ps, Tout -367.6 ps
+   * - nb and pb 0.95 um, na 2.5 um, C 6.6 um (kept)
+     - 7.32 / 7.25 / 6.71 / 7.34
+     - latency 1676 ps, Tout -363.1 ps
+   * - as kept, reset pmos xp1r and xp2r 12 um
+     - 7.67 / 7.62 / 7.09 / 7.68
+     - the reset pmos loads the node, latency 1748 ps
+   * - as kept, nb and pb 0.98 um, reset pmos 9 um
+     - 7.24 / 7.17 / 6.63 / 7.27
+     - latency 1668 ps, Tout -359.2 ps
+   * - as kept, nb and pb 0.97 um, reset pmos 9 um
+     - 7.32 / 7.26 / 6.72 / 7.35
+     - latency 1682 ps, Tout -363.3 ps; ``tdc_timing`` slow_hot resets as the kept cells (worst 3.997 ns), not kept
+
+The wider input switch shortens the stage at slow_hot more than it costs in gain, so with it
+the regeneration pair can stay a little narrower (more gain per tau) and the latency ends up
+7 ps shorter than before at the same Tout. Each regeneration nmos keeps its offset per mV
+(0.054 to 0.058 ps/mV on the fast side) as it grows, so its term falls with the square root
+of the area. The slow side's regeneration nmos and the input switch become more sensitive
+(0.022 to 0.032 and 0.021 to 0.030 ps/mV).
+
+Sensitivities on the kept cells against before (sensitivity run as above, extracted stages,
+typical), in ps at the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device or group
+     - Before
+     - Now
+   * - Fast-side regeneration nmos (xlatch_p/xn2b, xlatch_n/xn1b), each
+     - 0.86
+     - 0.66
+   * - Slow-side regeneration nmos, each
+     - 0.34
+     - 0.34
+   * - Fast-side input switch, each
+     - 0.17
+     - 0.21
+   * - Regeneration pmos, each
+     - 0.19
+     - 0.10
+   * - Latches
+     - 1.37
+     - 1.12
+   * - Vernier buffers, slow and fast
+     - 0.34 and 0.25
+     - 0.37 and 0.27
+   * - Completion gates
+     - 0.25
+     - 0.27
+   * - Stage 2, all devices
+     - 1.45
+     - 1.24
+   * - Total with the input pair and stage 1
+     - 3.39
+     - 3.30
+
+G2 on the extracted stage alone is 7.32 / 7.25 / 6.71 / 7.34 at typ / slow_hot / slow_cold /
+fast_cold (7.52 / 7.28 / 6.81 / 7.76 before). The two-stage transfer (``signoff sim`` of
+``ta_transfer``, extracted stages), with the secant gain at +-2 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain, before
+     - gain, now
+     - at 2 ps, before
+     - at 2 ps, now
+     - gain_flatness, before
+     - gain_flatness, now
+   * - typ
+     - 32.1 to 37.3
+     - 31.5 to 36.3
+     - 32.34
+     - 31.59
+     - 15.3 %
+     - 14.9 %
+   * - slow_hot
+     - 35.5 to 37.3
+     - 35.5 to 37.4
+     - 35.54
+     - 35.56
+     - 4.9 %
+     - 5.3 %
+   * - slow_cold
+     - 34.7 to 37.2
+     - 34.5 to 36.9
+     - 34.97
+     - 35.07
+     - 6.4 %
+     - 5.3 %
+   * - fast_cold
+     - 27.0 to 37.0
+     - 26.2 to 34.4
+     - 27.29
+     - 26.26
+     - 35.6 %
+     - 31.1 %
+
+The gain at fast_cold falls against slow_hot, so the LSB at fast_cold moves away from the
+0.8 ps limit (about 0.87 ps from 0.84 ps), and fast_cold's flatness improves from 35.6 to
+31.1 %, still open.
+
+``tdc_timing`` at slow_hot (``signoff sim``, extracted stages) on the kept cells against the
+run on the cells before, conversion and reset time in ns per case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (ps)
+     - Before
+     - Now
+   * - -50
+     - 2.852 / 3.872
+     - 2.917 / 3.956
+   * - -20
+     - lost
+     - 3.293 / 3.998
+   * - -10
+     - lost
+     - lost
+   * - 0
+     - 2.842 / 3.926
+     - 2.825 / 3.964
+   * - 10
+     - 3.068 / 3.871
+     - 3.052 / 3.852
+   * - 20
+     - 3.276 / 3.972
+     - 3.248 / 3.972
+   * - 50
+     - lost
+     - lost
+   * - no input
+     - 3.131 / 3.945
+     - 3.109 / 3.919
+
+Stage 2 itself is faster (a to the stage-2 outputs 2.565 ns at 0 ps against 2.572 ns), and
+the case after -50 ps now converts, so two cases are lost instead of three. That case sets the
+new worst figures, 3.293 ns to convert and 3.998 ns to reset, above the 3.28 and 3.97 ns of
+the cases that converted before. The reset of the -50 ps and 0 ps cases grows by 84 and 38 ps.
+The last node to settle is in the delay line in both runs, and a 9 um reset pmos in the latch
+(last attempt above) leaves the reset unchanged, so the cause is not the latch's own reset. We
+have not traced it further.
+
+``ta_offset`` (30 fixed-seed samples, typical, extracted stages, new draws since the devices
+are renumbered) gives 3.24 ps on the kept cells, within the 13 % spread of the 3.30 ps
+predicted and above the 3 ps limit. The regeneration pair cannot grow further without a larger
+MIM, and 6.6 um is the largest the layout generator routes today. Stage 2 is now 36.85 by
+54.14 um (36.85 by 55.49 um before).
+
 Layout
 ------
 

@@ -87,12 +87,12 @@ root sum of squares. Each term is the sigma that the block adds at the input.
    * - Stage 2, divided by G1
      - 0.8 ps
      - as above
-     - 1.45 ps
+     - 1.24 ps
    * - Total (root sum of squares)
      - 2.4 ps
      - ``ta_offset``, 30 fixed-seed samples at typical
-     - 29 samples 3.04 ps and one beyond the bench's +-12 ps search (extracted stages,
-       development run of ``signoff sim``); the terms predict 3.39 ps
+     - 3.24 ps over 30 samples (extracted stages, development run of ``signoff sim``);
+       the terms predict 3.30 ps
 
 The measured terms come from a sensitivity run on the present cells (extracted stages,
 typical): each device shifted by 10 mV of threshold and 1 % of mobility in turn, its W and L
@@ -101,10 +101,11 @@ sample's own draws, these terms reproduce the 30 samples with a correlation of 0
 take their root sum of squares as the design figure rather than the 30-sample estimate. The
 stage-1 latches are still
 the largest term, now through the input switch on each latch's fast side, which cannot grow
-without losing the gain at the slow corners. The offset is over its limit and open (design
+without losing the gain at the slow corners. Stage 2 is limited by its latch MIM, which must
+grow with the regeneration pair and is at the largest size the layout generator routes. The offset is over its limit and open (design
 notes, "Offset").
 
 Two figures are over their budget: the flip-flop history (0.31 to 0.39 LSB against 0.05) and
-the offset (3.39 ps predicted against 3 ps). The DNL limit itself is held by the model's code-density
+the offset (3.30 ps predicted against 3 ps). The DNL limit itself is held by the model's code-density
 run (``model`` bench, extracted stages): 0.118 to 0.145 LSB over the four corners. The model
 takes its thresholds from a rising sweep, so the flip-flop history is not in that figure.

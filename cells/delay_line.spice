@@ -12,8 +12,9 @@ cw_a2n a2n vss 1f
 cw_b2n b2n vss 1f
 .ends dl_inputs
 
-* One tap: r rises and f falls when the edge passes. rst pulls every r low against its driver,
-* and each f then follows through its own inverter, so all taps clear in parallel.
+* One tap: r rises and f falls when the edge passes, and both return as the clear follows
+* the edge down the line from the launch. rst pulls r low directly only on a line whose
+* opposite input never came, because such a line is still set when rst starts.
 .subckt dl_tap fin rin r f rst vdd vss
 xpr r fin vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=1 $ tap delay, wide against the fixed loads
 xnr r fin vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 $ tap delay, idle restore
@@ -36,32 +37,50 @@ xp out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ same gate as the flip-flop 
 xn out in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same gate as the flip-flop input
 .ends dl_load
 
-* Launch: a NOR with rst, then a split into a falling and a rising edge for tap 1. The
-* pass gate stands in for the split inverter, so both edges leave together.
-.subckt dl_launch inn fin rin rst vdd vss
-xpl1 lp rst vdd vdd sg13_lv_pmos w=4.7u l=0.13u ng=1 $ cuts the launch in rst, sets the half-tap offset with xpl2
+* Launch: a NOR with clr, then a split into a falling and a rising edge for tap 1. The
+* pass gate stands in for the split inverter, so both edges leave together. clr (rst, or
+* the opposite input some gates back) holds the launch node low, and the clear then runs
+* down the line behind the edge.
+.subckt dl_launch inn fin rin clr vdd vss
+xpl1 lp clr vdd vdd sg13_lv_pmos w=4.7u l=0.13u ng=1 $ cuts the launch on clr, sets the half-tap offset with xpl2
 xpl2 l inn lp vdd sg13_lv_pmos w=3.55u l=0.13u ng=1 $ launch delay, tuned on the measured thresholds
 xnl l inn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle restore
-xnlr l rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ clears the launch node in rst
+xnlr l clr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ clears the launch node, also a launch already under way
 xps fin l vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ idle restore
 xns fin l vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ falling edge into tap 1, matched to the pass gate
 xntg l vdd rin vss sg13_lv_nmos w=2u l=0.13u ng=1 $ pass gate, delay matched to xns
 xptg l vss rin vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pass gate, delay matched to xns
-xnrr rin rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ clears rin in rst
+xnrr rin clr vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ clears rin
 cw_l l vss 0.5f
 .ends dl_launch
+
+* Line clear: clr rises on rst, or three gates after the opposite input. By then the
+* line's own flip-flops have taken their bits, so the line clears early, and a line whose
+* input comes later is never launched.
+.subckt dl_clear oppn rsn opp idle clr vdd vss
+xp1 opp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ light load on the opposite input
+xn1 opp oppn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ light load on the opposite input
+xp2 idle opp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the nand
+xn2 idle opp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the nand
+xpc1 clr rsn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ clr on rst
+xpc2 clr idle vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ clr once the opposite input is in, drives 7 um of gate
+xnc1 clr rsn nc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down
+xnc2 nc idle vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down
+cw_clr clr vss 1f
+.ends dl_clear
 
 * Line clock: rises on the opposite input (oppn falling) or on the own time-out (last falling).
 * rst disarms it, and it re-arms only once both inputs are idle after rst, so a stage that
 * clears late cannot clock the flip-flops again.
-.subckt dl_clock oppn last ck gb arb rst vdd vss
+.subckt dl_clock oppn last ck gb arb rst rsn vdd vss
 xpa1 ar rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ re-arms promptly after rst
 xpa2 arm arb ar vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ series with xpa1
 xna1 arm rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms on rst, fast
 xna2 arm arb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
 xpb1 bp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
 xpb2 bp last vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
-xpb3 arb arm bp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series with xpb1 and xpb2
+xpb4 bp rsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ disarms sample in rst, before the inputs clear
+xpb3 arb arm bp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ series with xpb1, xpb2 and xpb4
 xnb1 arb oppn bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ re-arms once both inputs are idle
 xnb2 bn last vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnb1
 xnb3 arb arm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
@@ -82,20 +101,33 @@ cw_ck ck vss 4f
 
 .subckt delay_line a2 b2 over under rst therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 flag_over flag_under sample vdd vss
 
-* local rst buffers, one for each line's tap clears
-xpr0 rsn rst vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 $ drives both line buffers
-xnr0 rsn rst vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 $ drives both line buffers
-xprp rslp rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
-xnrp rslp rsn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ releases the nine r clears of line_p soon after rst
-xprn rsln rsn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ same as xprp for line_n
-xnrn rsln rsn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xnrp for line_n
+* line clears
+xpr0 rsn rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ two clear nands and two arm latches
+xnr0 rsn rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ two clear nands and two arm latches
+xclp b2n rsn b2d b2i clrp vdd vss dl_clear
+xcln a2n rsn a2d a2i clrn vdd vss dl_clear
+
+* Tap clears in rst, for a line whose opposite input never came. They stay low on every
+* other conversion, so their gates are not charged.
+xpgp rgp rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand, releases the clears after rst
+xpgp2 rgp b2i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand
+xngp rgp rst ngp vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked nand pull-down, drives the clear buffer
+xngp2 ngp b2i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked nand pull-down
+xprp rslp rgp vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
+xnrp rslp rgp vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ releases the nine r clears of line_p soon after rst
+xpgn rgn rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as xpgp for line_n
+xpgn2 rgn a2i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xpgp2 for line_n
+xngn rgn rst ngn vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xngp for line_n
+xngn2 ngn a2i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xngp2 for line_n
+xprn rsln rgn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ same as xprp for line_n
+xnrn rsln rgn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xnrp for line_n
 cw_rslp rslp vss 3f
 cw_rsln rsln vss 3f
 
 xin a2 b2 a2n b2n vdd vss dl_inputs
 
 * line_p, launched by a2
-xlp a2n fp0 rp0 rslp vdd vss dl_launch
+xlp a2n fp0 rp0 clrp vdd vss dl_launch
 xtp1 fp0 rp0 rp1 fp1 rslp vdd vss dl_tap
 xtp2 fp1 rp1 rp2 fp2 rslp vdd vss dl_tap
 xtp3 fp2 rp2 rp3 fp3 rslp vdd vss dl_tap
@@ -107,7 +139,7 @@ xtp8 fp7 rp7 rp8 fp8 rslp vdd vss dl_tap
 xldp8 rp8 vdd vss dl_load
 
 * line_n, launched by b2
-xln b2n fn0 rn0 rsln vdd vss dl_launch
+xln b2n fn0 rn0 clrn vdd vss dl_launch
 xtn1 fn0 rn0 rn1 fn1 rsln vdd vss dl_tap
 xtn2 fn1 rn1 rn2 fn2 rsln vdd vss dl_tap
 xtn3 fn2 rn2 rn3 fn3 rsln vdd vss dl_tap
@@ -120,8 +152,8 @@ xtn9 fn8 rn8 rn9 fn9 rsln vdd vss dl_tap
 xldn9 rn9 vdd vss dl_load
 
 * line clocks, the opposite input or the own time-out
-xckp b2n fp8 ckp gbp arbp rst vdd vss dl_clock
-xckn a2n fn9 ckn gbn arbn rst vdd vss dl_clock
+xckp b2n fp8 ckp gbp arbp rst rsn vdd vss dl_clock
+xckn a2n fn9 ckn gbn arbn rst rsn vdd vss dl_clock
 
 * line_p flip-flops, a reached tap reads 1
 xfp1 rp1 ckp therm9 vdd vss tspc_dff
@@ -190,6 +222,8 @@ xns3 sample b2n hb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds sample low while
 xns4 hb fp8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xns3
 xns5 sample a2n ha vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds sample low while line_n has no clock
 xns6 ha fn9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xns5
+xpy1 yp b2d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ ys back at vdd between conversions, whatever order the line ends clear in
+xpy2 ys a2d yp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ series with xpy1, off once either input is in
 
 * flag clock, buffered so that the two flip-flops stay off sample
 xpf1 sfb sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small load on sample

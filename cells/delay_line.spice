@@ -62,7 +62,7 @@ xp1 opp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ light load on the opposi
 xn1 opp oppn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ light load on the opposite input
 xp2 idle opp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives the nand
 xn2 idle opp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the nand
-xpc1 clr rsn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ clr on rst
+xpc1 clr rsn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ clr on rst
 xpc2 clr idle vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ clr once the opposite input is in, drives 7 um of gate
 xnc1 clr rsn nc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down
 xnc2 nc idle vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down
@@ -79,7 +79,7 @@ xna1 arm rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ disarms on rst, fast
 xna2 arm arb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ latch feedback
 xpb1 bp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
 xpb2 bp last vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ arm latch, light load on the inputs
-xpb4 bp rsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ disarms sample in rst, before the inputs clear
+xpb4 bp rsn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ disarms sample in rst, before the inputs clear
 xpb3 arb arm bp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ series with xpb1, xpb2 and xpb4
 xnb1 arb oppn bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ re-arms once both inputs are idle
 xnb2 bn last vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ series with xnb1
@@ -102,25 +102,25 @@ cw_ck ck vss 4f
 .subckt delay_line a2 b2 over under rst therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 flag_over flag_under sample vdd vss
 
 * line clears
-xpr0 rsn rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ two clear nands and two arm latches
-xnr0 rsn rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ two clear nands and two arm latches
+xpr0 rsn rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ two clear nands and two arm latches
+xnr0 rsn rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two clear nands and two arm latches
 xclp b2n rsn b2d b2i clrp vdd vss dl_clear
 xcln a2n rsn a2d a2i clrn vdd vss dl_clear
 
 * Tap clears in rst, for a line whose opposite input never came. They stay low on every
 * other conversion, so their gates are not charged.
-xpgp rgp rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand, releases the clears after rst
-xpgp2 rgp b2i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand
-xngp rgp rst ngp vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked nand pull-down, drives the clear buffer
-xngp2 ngp b2i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked nand pull-down
-xprp rslp rgp vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF
-xnrp rslp rgp vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ releases the nine r clears of line_p soon after rst
-xpgn rgn rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ same as xpgp for line_n
-xpgn2 rgn a2i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xpgp2 for line_n
-xngn rgn rst ngn vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xngp for line_n
-xngn2 ngn a2i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xngp2 for line_n
-xprn rsln rgn vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 $ same as xprp for line_n
-xnrn rsln rgn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ same as xnrp for line_n
+xpgp rgp rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand, releases the clears after rst
+xpgp2 rgp b2i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ nand
+xngp rgp rst ngp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down, drives the clear buffer
+xngp2 ngp b2i vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ stacked nand pull-down
+xprp rslp rgp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ nine r clears of line_p, about 35 fF, seldom timed
+xnrp rslp rgp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ releases the nine r clears of line_p soon after rst
+xpgn rgn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same as xpgp for line_n
+xpgn2 rgn a2i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xpgp2 for line_n
+xngn rgn rst ngn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ same as xngp for line_n
+xngn2 ngn a2i vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ same as xngp2 for line_n
+xprn rsln rgn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ same as xprp for line_n
+xnrn rsln rgn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ same as xnrp for line_n
 cw_rslp rslp vss 3f
 cw_rsln rsln vss 3f
 

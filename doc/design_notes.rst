@@ -213,6 +213,139 @@ flip-flops' history (below, about 0.35 LSB), so two inputs within a fraction of 
 threshold can come out in either order. At typ and fast_cold nothing is counted. No code is more than one code off the
 fitted line at any corner.
 
+Power
+-----
+
+At typical the converter draws 1.195 mW averaged over the sweep's 81 conversions
+(``tdc_sweep``, ``signoff sim`` at typ, stages extracted), against the specification's 1.2 mW.
+It drew 1.64 mW before the delay line changed as described here. Most of the saving is in the
+taps. Both lines used to run their whole length on every conversion, and rst then cleared
+every tap by pulling r low while that tap's own pmos was still on. In a development run the
+tap supply drew 0.5 pJ a conversion while the edges travelled and 1.55 pJ during the clear,
+so about 1 pJ of every conversion was current through a tap's pmos into its rst nmos.
+
+Each line is now cleared from its launch. The launch node is pulled low by ``clr``, which
+rises on rst or three gates after the opposite input (``dl_clear``), and the clear then runs
+down the line behind the edge at the tap delay, with no node driven against its own driver.
+By then the line's flip-flops have been clocked by the same opposite input, and the clear
+reaches tap 1 about 120 ps after the line clock at typical, which is the flip-flops' hold
+margin. A line whose input comes more than about 150 ps after the opposite one (at the
+amplifier output, typical) finds ``clr`` already high and is never launched. Closer to zero
+both lines start, and the later one is pulled back by ``clr`` about 60 ps after its launch,
+so it carries a short pulse that clears behind itself and no node is left floating. Near
+Tq = 0 both lines still run as before, because both are needed there.
+
+A blocked launch loads its input inverter less than a launch does, so beyond about 100 ps
+the line clock made by that input comes a few ps earlier. The outer thresholds moved outward
+by up to 9 ps (therm1 at -302.6 ps and therm15 at 263.7 ps against -292.7 and 254.3 ps, at
+the amplifier output), and the model's DNL at typical read 0.183 LSB against 0.190 LSB
+(``model`` at typ, attempt 3 below).
+
+The r clear devices stay in the taps, but their rst buffers now fire only for a line whose
+opposite input never came (fb or ref missing), whose line would otherwise still be set when
+rst starts and would clear too late by the ripple. On other conversions they only pulse
+briefly when an input clears before rst ends (0.005 mW in the development run below).
+
+The blocks at typical, from development runs of the whole converter (9 conversions from -10
+to +10 ps in 2.5 ps steps, a supply a block, stages extracted, ``signoff sim``'s netlist of
+``tdc_sweep`` at typ), in mW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+   * - input pair
+     - 0.080
+     - 0.080
+   * - stage 1
+     - 0.255
+     - 0.255
+   * - stage 2
+     - 0.220
+     - 0.221
+   * - taps (both lines)
+     - 0.507
+     - 0.172
+   * - launches
+     - 0.043
+     - 0.029
+   * - line clears (``dl_clear``) and the gates of the tap clears
+     - 
+     - 0.029
+   * - local rst buffers of the tap clears
+     - 0.116
+     - 0.005
+   * - line clocks
+     - 0.102
+     - 0.105
+   * - flip-flops and output buffers
+     - 0.100
+     - 0.084
+   * - sample gate
+     - 0.009
+     - 0.012
+   * - flag clock and flag flip-flops
+     - 0.019
+     - 0.019
+   * - input gates (``dl_inputs``)
+     - 0.014
+     - 0.011
+   * - ``reset_gen`` logic
+     - 0.049
+     - 0.049
+   * - ``reset_gen`` rst driver
+     - 0.131
+     - 0.128
+   * - total
+     - 1.645
+     - 1.197
+
+The delay line went from 0.91 to 0.47 mW. The same run of the cells before the change
+read 1.644 mW on the sweep deck cut to these 9 conversions, and the full sweep read 1.64 mW,
+so the short run stands for the sweep to about 0.01 mW. ``reset_gen``'s driver was left
+as it was. It charges about 350 fF a conversion, most of it the gates of the stages' rst
+buffers, so a smaller driver would save little and move the end of rst at the slow corners.
+
+Attempts, each a development run as above unless named otherwise:
+
+1. ``clr`` four gates after the opposite input, and no r clear devices (a dummy drain in
+   their place): 1.183 mW. The floating middle node of the sample gate (``ys``) was left at
+   0.8 V instead of above 1.2 V, because the lines' ends now cleared in another order, and
+   sample came 20 ps late near Tq = 0. ``model`` at typ: DNL 0.198 LSB, gain +3.04 %.
+2. A pmos pair that returns ``ys`` to vdd while both inputs are idle: 1.190 mW, sample back
+   to within 4 ps of the cells before.
+3. ``clr`` three gates after the opposite input: 1.169 mW. ``tdc_sweep`` at typ 1.161 mW
+   with every row met, ``model`` at typ DNL 0.183 LSB and gain +3.04 %. ``tdc_timing`` at
+   slow_hot read 3.979 ns to the last node, against 3.974 ns for the cells before in the
+   same bench, because sample now fell late (below).
+4. The line clocks' arm latches disarm sample harder (0.6 um on the opposite input): sample
+   fell before the end of rst, but the wider device slowed a2n and b2n, and the conversion
+   of the +20 ps case grew to 3.294 ns at slow_hot (3.278 ns before). ``tdc_sweep`` at typ
+   1.166 mW, rows met.
+5. The arm latches disarmed by rst instead: sample falls within rst, and the +20 ps case
+   converts in 3.286 ns, but with fb missing line_p was cleared only by the ripple from rst
+   and 18 nodes were still busy at the next ref edge at slow_hot (2 before).
+6. The r clears fired by rst for a line whose opposite input never came, through a nand of
+   1 um and 3 um and the former 17 um by 8 um buffers: 1.214 mW, and ``tdc_sweep`` at typ
+   1.219 mW, over the limit (rows otherwise met, ``random_order`` 0 at typ). The nand's load
+   on rst, the pulses of the clear buffers when an input clears before rst ends, the rst
+   pmos of the arm latches and the ``ys`` pair together cost 0.045 mW against attempt 3.
+   ``tdc_timing`` at slow_hot: conversion 3.283 ns, last node 3.981 ns (the flag flip-flops
+   of the +10 ps case, which the cells before left away from idle at the next ref edge),
+   fb missing back at idle in 3.910 ns.
+7. The same with the clear buffers at 6 um by 3 um, a 1.5 um nand, and the rst devices of
+   ``dl_clear`` and the arm latches at half width (present cells): 1.198 mW, and ``tdc_sweep`` at typ
+   1.195 mW with every row met. ``tdc_timing`` at slow_hot loses the same cases as
+   before (those after -50, -20 and +20 ps). Where cases convert they sample within 3.292 ns
+   and are back at idle within 3.978 ns, against 3.278 and 3.974 ns for the cells before in
+   the same bench. Both worst cases are the +20 ps input, whose stage 2 is nearly
+   metastable and whose sample comes from line_p's time-out, which the added gates on a2n
+   slow slightly. With fb missing every node is back at idle in 3.915 ns (3.937 ns before).
+   ``model`` and ``tdc_random`` were not run on these cells (attempt 3 and attempt 6 above
+   carry their figures).
+
 Gain over the corners
 ---------------------
 
@@ -648,8 +781,9 @@ sees rising data and one setup time (the second review's first case). The f node
 replica of the flip-flop's input gate. Ttap is 37.4 to 40.0 ps.
 
 **Gated supply rails for clearing the taps.** These made the taps 33 to 45 ps, because the
-rail sagged 90 mV under the 0.7 mA drawn while the edge travels. rst now pulls every r node
-low against its driver, and each f node follows through its own inverter.
+rail sagged 90 mV under the 0.7 mA drawn while the edge travels. rst then pulled every r node
+low against its driver, and each f node followed through its own inverter. That fight cost
+about 1 pJ a conversion, and the lines are now cleared from their launch (see Power).
 
 **Alternating 28 and 44 ps taps.** The pass-gate half of the launch split had a slow edge.
 Resizing the split inverter brought every tap to within 1.5 ps of the mean.
@@ -688,7 +822,7 @@ rst starts 0.22 ns after sample and is 0.23 ns wide, and the width cannot come d
 the stages need about 170 ps (typical) to 280 ps (slow) to clear their outputs, because the
 reset path does not watch them (attempt 4 above).
 
-**Power over the limit (open, three attempts).** 1.46 mW at typical against 1.2 mW (four
+**Power over the limit.** 1.46 mW at typical against 1.2 mW (four
 back-to-back conversions at Tin = 0, development run with one supply a block): delay line
 0.92 mW (taps 0.51, flip-flops 0.12, line clocks 0.11, rst buffers 0.11), stage 1 0.15,
 stage 2 0.18, reset_gen 0.14, input pair 0.09. The attempts were removing the f-node rst
@@ -696,7 +830,33 @@ helpers (no saving alone, because the tap current while rst pulls r against its 
 at 0.1 to 0.14 mW, but the taps got faster), then scaling every tap device by 0.85 on that
 speed (together 0.11 mW less, Ttap unchanged at 38.6 ps), and smaller flip-flop devices
 (rejected, above). What is left is the switching of 38 tap nodes (about 0.4 mW) and the rst
-distribution (about 0.25 mW).
+distribution (about 0.25 mW). The line clears
+from the launch and the blocked launch of the later line brought the converter to 1.195 mW
+(see Power).
+
+**Tap clear against its own pmos.** The r clear of each tap pulled r low while the tap's pmos,
+whose gate is the previous f node, was still on, and that f node rose only once the r node
+before it had come down against its own pmos. Every tap drew about 1 mA for about 50 ps,
+about 1 pJ a conversion in all (0.25 mW). Gated rails, f-node helpers and smaller clear
+devices could not shorten it (above), so the clear now starts at the launch and follows the
+edge.
+
+**Sample late after an early line clear.** Once the lines cleared before rst, the end of the
+later line (fp8 or fn9) returned after sample had fallen, and pulled the sample gate's middle
+node ``ys`` down to 0.8 V through its pmos. The next sample then had to charge it first and
+came 20 ps late. A pmos pair now returns ``ys`` to vdd while both inputs are idle.
+
+**Sample falling late at the slow corners.** With the lines already clear at rst, the arm
+latches of the line clocks saw both line ends idle and were disarmed only through the
+0.3 um device on the opposite input, which turned off as a2 and b2 cleared. arb reached
+0.56 to 0.78 V, sample fell 20 ps later than before at typical, and the flag flip-flops at
+slow_hot were back at idle 49 ps later (``tdc_timing``, case 0). rst now disarms the latches
+through its own pmos (``xpb4``), so sample falls within rst.
+
+**Line left set with fb missing.** Without a second input the line of the first one is not
+cleared until rst, and the ripple from the launch took about 0.55 ns at slow_hot, so taps
+were still set at the next ref edge. The r clear devices are kept and fired by rst for such a
+line alone.
 
 **Reset synchroniser bypassed by a short rst_n pulse (L7).** rstn_sync was rst_n AND a
 flip-flop that could still hold 1. The synchroniser is now two static falling-edge flip-flops

@@ -12,7 +12,7 @@ namespace eval quantizer {
     variable offset_from -0.5
     variable offset_to 0.75
     variable offset_spread 0.04
-    variable outlier 0.25
+    variable outlier 0.5
     variable rounds 14
     variable resolution 0.5
 

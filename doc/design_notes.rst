@@ -1303,27 +1303,28 @@ runs to its end first) and at +600 ps (line_p). The deck prints the rising edge 
 and of both line clocks, and from them each threshold follows but for the flip-flops' setup
 offset: therm(9 - k) near C_n - D_nk and therm(8 + k) near D_pk - C_p, where D is the delay of
 tap k after its own line's input and C the delay of the line clock after the opposite input.
-The setup offset is shared by a line but differs between the two, because in a rising sweep a
-line_p flip-flop goes from 0 to 1 and a line_n one from 1 to 0 (the flip-flop history). At
-typical the thresholds lie 9.1 to 13.2 ps above their prediction on line_p and -2.6 to +2.0 ps
-on line_n (``signoff sim`` of the bench alone on the present cells). One round of two probes a
-threshold, spread over -0.5 to +0.75 taps of offset, bounds each line's offset, and bisection
-then runs inside windows of about 8 to 12 ps around the predictions. A window that an
-observation contradicts gives way to the threshold's own bracket, so a threshold that is not
-where its tap edge says (as with the planted shared tap below) is still found, a few rounds
-later. Both ends of every final bracket are observed conversions, and every run starts with
-a warm-up conversion at -600 ps, so each probe follows a lower Tq, as in one long ascending
-run.
+One round then probes each threshold three times, at offsets spread over -0.5 to +0.75 taps
+about its prediction (interleaved along the line, so that neighbours fill each other's
+gaps), and bisection narrows every bracket to 0.5 ps. Every run starts with a warm-up
+conversion at -600 ps, so each probe follows a lower Tq, as in one long ascending run.
 
-The scatter of about 4 ps within a line (a trend of about 0.6 ps a tap along line_n) sets the
-windows, so the search still takes eight rounds in a row (the prediction, the offset round
-and six bisection rounds) as the coarse grid and seven bisection rounds before it did. It
-simulates 125 conversions against 145 and a cycle of 2.7 ns against 3.1 ns, with rst 1.1 ns
-after the later edge against a quantizer delay of at most 0.62 ns (slow_cold), so a third
-less time. At typical the bench took 2 min 48 s and 8 min 10 s of CPU (``signoff sim``, the
-machine shared with other runs) against 3 min 13 s and 9 min 50 s before. Its DNL read 0.180
-against 0.190 LSB: the thresholds moved by up to 0.5 ps, the search's resolution, with the
-history of the probes before them.
+The prediction alone is not close enough for a bisection over a few picoseconds. On the
+cells before the line clears (``signoff sim`` of the bench alone at typical) the thresholds
+lay 9.1 to 13.2 ps above their prediction on line_p and -2.6 to +2.0 ps on line_n: the setup
+offset differs between the lines, because in a rising sweep a line_p flip-flop goes from 0
+to 1 and a line_n one from 1 to 0 (the flip-flop history). With the line clears the outer
+line_n thresholds moved a further 12 ps outward against their prediction, because a blocked
+launch loads the later input less and its line clock comes earlier, while at +-600 ps the
+opposite line still launches. A version that bounded one setup offset a line and bisected
+inside windows of 8 to 12 ps around the predictions was tried first: on the present cells
+its windows missed the outer thresholds, each fell back to its own bracket, and the search
+took eleven rounds and 16 minutes of CPU at typical. The offset round of three probes needs
+no such assumption.
+
+The search takes seven rounds in a row (the prediction, the offset round and five bisection
+rounds at typical), against eight for the coarse grid of 21 points and seven bisection
+rounds before it, and simulates about 125 conversions of 2.7 ns against 145 of 3.1 ns, with
+rst 1.1 ns after the later edge against a quantizer delay of at most 0.62 ns (slow_cold).
 
 With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about

@@ -6,14 +6,14 @@ namespace eval quantizer {
 
     # Search, in ps of Tq. The prediction run converts at -far (line_n alone reaches its
     # end) and +far (line_p), and its tap and clock edges predict every threshold but for
-    # the flip-flops' setup offset, which is common to a line. The offset range and its
-    # spread along a line are in taps.
+    # the flip-flops' setup offset and the clock's load, which move with the line and with
+    # Tq. The offset round then probes each threshold at offset_probes offsets spread over
+    # offset_from to offset_to taps about its prediction, and bisection narrows the brackets.
     variable far 600.0
     variable offset_from -0.5
     variable offset_to 0.75
-    variable offset_spread 0.04
-    variable outlier 0.5
-    variable rounds 14
+    variable offset_probes 3
+    variable rounds 10
     variable resolution 0.5
 
     # latency only from conversions at least this far from every threshold, in mean
@@ -45,7 +45,7 @@ namespace eval quantizer {
     # ngspice runs side by side for each round, one thread each, and more for a round
     # with more probes than that many runs of run_length
     variable runs_at_once 3
-    variable run_length 10
+    variable run_length 15
 }
 
 # stimulus
@@ -353,19 +353,21 @@ proc quantizer::lines {} {
     return {{1 2 3 4 5 6 7 8} {9 10 11 12 13 14 15}}
 }
 
-# Two probes a threshold, on offsets spread evenly over the offset range, so that the line's
-# thresholds together read its setup offset to a fraction of a tap.
+# offset_probes probes a threshold, on offsets spread evenly over the offset range along its
+# line, so that neighbouring thresholds fill each other's gaps
 proc quantizer::offset_probes {predictions tap} {
     variable offset_from
     variable offset_to
+    variable offset_probes
     set tqs {}
     foreach line [lines] {
         set count [llength $line]
-        set step [expr {($offset_to - $offset_from) / (2.0 * $count)}]
+        set step [expr {($offset_to - $offset_from) / double($offset_probes * $count)}]
         set index 0
         foreach bit $line {
             set predicted [lindex $predictions $bit-1]
-            foreach slot [list $index [expr {$index + $count}]] {
+            for {set probe 0} {$probe < $offset_probes} {incr probe} {
+                set slot [expr {$index + $probe * $count}]
                 lappend tqs [expr {$predicted + ($offset_from + ($slot + 0.5) * $step) * $tap}]
             }
             incr index
@@ -374,91 +376,26 @@ proc quantizer::offset_probes {predictions tap} {
     return [lsort -real -unique $tqs]
 }
 
-# Where each threshold should lie. Within a line every threshold is its prediction plus a
-# common offset and a spread, so the brackets bound the common offset, and each window is
-# its prediction plus that bound, widened by twice the spread. The spread is half of any
-# disagreement between the brackets, plus offset_spread taps for the part that the probes
-# of the offset round could not see. While the brackets disagree by more than outlier taps,
-# the one furthest out is left out (a threshold that is not where its tap says, down to
-# half the line), so that it alone falls back to its bracket.
-proc quantizer::windows {brackets predictions tap} {
-    variable offset_spread
-    variable outlier
-    set windows [lrepeat [llength $brackets] {}]
-    foreach line [lines] {
-        set lows {}
-        set highs {}
-        foreach bit $line {
-            lassign [lindex $brackets $bit-1] low high
-            set predicted [lindex $predictions $bit-1]
-            lappend lows [expr {$low - $predicted}]
-            lappend highs [expr {$high - $predicted}]
-        }
-        set lows [lsort -real $lows]
-        set highs [lsort -real $highs]
-        set keep [expr {([llength $line] + 1) / 2}]
-        while {[lindex $lows end] - [lindex $highs 0] > $outlier * $tap
-                && [llength $lows] > $keep && [llength $highs] > $keep} {
-            set middle_low [lindex $lows [expr {[llength $lows] / 2}]]
-            set middle_high [lindex $highs [expr {[llength $highs] / 2}]]
-            if {[lindex $lows end] - $middle_low >= $middle_high - [lindex $highs 0]} {
-                set lows [lrange $lows 0 end-1]
-            } else {
-                set highs [lrange $highs 1 end]
-            }
-        }
-        set low [lindex $lows end]
-        set high [lindex $highs 0]
-        set spread [expr {max(0.0, ($low - $high) / 2.0) + $offset_spread * $tap}]
-        foreach bit $line {
-            set predicted [lindex $predictions $bit-1]
-            lset windows $bit-1 [list [expr {$predicted + $low - 2.0 * $spread}] \
-                [expr {$predicted + $high + 2.0 * $spread}]]
-        }
-    }
-    return $windows
-}
-
-# A window that an observation contradicts gives way to the bracket, as does one with an
-# end beyond it.
-proc quantizer::fit_windows {brackets windows} {
-    lmap bracket $brackets window $windows {
-        lassign $bracket low high
-        lassign $window from to
-        if {$high <= $from || $low >= $to} {
-            set bracket
-        } else {
-            list [expr {max($low, $from)}] [expr {min($high, $to)}]
-        }
-    }
-}
-
-# Next Tq for each threshold: the middle of its window while that is wider than the
-# resolution, then any end of the window that no observation has confirmed yet.
-proc quantizer::probes {brackets windows} {
+# midpoints of the brackets still wider than the resolution, ascending, each once
+proc quantizer::probes {brackets} {
     variable resolution
-    set tqs {}
-    foreach bracket $brackets window $windows {
+    set middles {}
+    foreach bracket $brackets {
         lassign $bracket low high
-        lassign $window from to
-        if {$to - $from > $resolution} {
-            lappend tqs [expr {($from + $to) / 2.0}]
-        } elseif {$from > $low} {
-            lappend tqs $from
-        } elseif {$to < $high} {
-            lappend tqs $to
+        if {$high - $low > $resolution} {
+            lappend middles [expr {($low + $high) / 2.0}]
         }
     }
-    return [lsort -real -unique $tqs]
+    return [lsort -real -unique $middles]
 }
 
 # Runs the search through simulate, a command that takes a run name and an ascending list of
-# Tq and returns their observations. A prediction run at -far and +far, one round of two
-# probes a threshold to find each line's setup offset, then bisection inside the predicted
-# windows until every bracket is within the resolution and both its ends were observed.
-# Returns the thresholds (ps, therm1 first), the worst latency (ps) and the number of
-# conversions with a bit that resolved late. The flip-flops remember their previous state,
-# so Tq ascends within every run and each threshold is the one of an ascending sweep.
+# Tq and returns their observations: a prediction run at -far and +far, one round of probes
+# about each predicted threshold, then bisection until every bracket is within the
+# resolution. Returns the thresholds (ps, therm1 first), the worst latency (ps) and the
+# number of conversions with a bit that resolved late. The flip-flops remember their
+# previous state, so Tq ascends within every run and each threshold is the one of an
+# ascending sweep.
 proc quantizer::search {simulate} {
     variable far
     variable rounds
@@ -483,19 +420,17 @@ proc quantizer::search {simulate} {
     set observations [{*}$simulate offset [offset_probes $predictions $tap]]
     set brackets [narrow $brackets $observations]
     lappend seen {*}$observations
-    set windows [fit_windows $brackets [windows $brackets $predictions $tap]]
 
     for {set round 1} {$round <= $rounds} {incr round} {
-        set tqs [probes $brackets $windows]
+        set tqs [probes $brackets]
         if {[llength $tqs] == 0} {
             break
         }
         set observations [{*}$simulate round$round $tqs]
         set brackets [narrow $brackets $observations]
         lappend seen {*}$observations
-        set windows [fit_windows $brackets $windows]
     }
-    if {[llength [probes $brackets $windows]] > 0} {
+    if {[llength [probes $brackets]] > 0} {
         error "brackets still open after $rounds rounds"
     }
 

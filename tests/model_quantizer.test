@@ -263,15 +263,6 @@ test predict-one-side {a prediction run without its conversion at +600 ps fails}
     list [catch {quantizer::predict [list [list -600.0 -600.0 [lrepeat 15 0] 300 0 $edges_low]]} message] $message
 } -result {1 {no conversion at Tq = 600.0 ps to predict from}}
 
-test windows-outlier {a bracket a tap out is left out of its line's offset and falls back alone} -body {
-    set brackets [concat [lrepeat 8 {-1.0 1.0}] [lrepeat 3 {9.0 11.0}] {{40.0 80.0}} [lrepeat 3 {9.0 11.0}]]
-    set windows [quantizer::windows $brackets [lrepeat 15 0.0] 40.0]
-    set fitted [quantizer::fit_windows $brackets $windows]
-    lmap window [list [lindex $windows 0] [lindex $windows 8] [lindex $windows 11] [lindex $fitted 11] [lindex $fitted 8]] {
-        lmap value $window {format %.1f $value}
-    }
-} -result {{-4.2 4.2} {5.8 14.2} {5.8 14.2} {40.0 80.0} {9.0 11.0}}
-
 test search-typical {every threshold within a quarter ps, as the midpoint of a 0.5 ps bracket} -body {
     set result [search_case steps_typical.txt]
     errors [dict get $result thresholds] [read_steps steps_typical.txt]
@@ -287,7 +278,7 @@ test search-fast {taps of 27 ps, and two steps 1 ps apart} -body {
     errors [dict get $result thresholds] [read_steps steps_fast.txt]
 } -result [lrepeat 15 1]
 
-test search-runs {a prediction run, a round of two probes a threshold, then ascending rounds of at most one} -body {
+test search-runs {a prediction run, a round of three probes a threshold, then ascending rounds of at most one} -body {
     search_case steps_typical.txt
     set problems {}
     foreach run $::runs {
@@ -295,22 +286,22 @@ test search-runs {a prediction run, a round of two probes a threshold, then asce
         if {$tqs ne [lsort -real $tqs] || [llength $tqs] != [llength [lsort -unique -real $tqs]]} {
             lappend problems "$name not ascending"
         }
-        if {[llength $tqs] > ($name eq "offset" ? 30 : 15)} {
+        if {[llength $tqs] > ($name eq "offset" ? 45 : 15)} {
             lappend problems "$name has [llength $tqs] conversions"
         }
     }
     list [lindex $::runs 0 0] [lindex $::runs 0 1] [lindex $::runs 1 0] [llength [lindex $::runs 1 1]] \
         [llength $::runs] $problems
-} -result {predict {-600.0 600.0} offset 30 8 {}}
+} -result {predict {-600.0 600.0} offset 45 7 {}}
 
-test search-window-miss {a threshold a tap away from its prediction is still found} -body {
+test search-prediction-miss {a threshold a tap away from its prediction is still found} -body {
     set steps [read_steps steps_typical.txt]
     set shifted [dict replace $steps 12 [dict get $steps 13]]
     set ::runs {}
     set ::edge_steps $steps
     set result [quantizer::search [list fake_simulate $shifted]]
     set ::edge_steps {}
-    list [errors [dict get $result thresholds] $shifted] [expr {[llength $::runs] > 6}]
+    list [errors [dict get $result thresholds] $shifted] [expr {[llength $::runs] <= 8}]
 } -result [list [lrepeat 15 1] 1]
 
 test search-latency-round {the worst latency comes from the offset round, 15 ps below therm1's step} -body {
@@ -343,7 +334,7 @@ test search-late {conversions with a bit that resolved late are counted} -body {
         }
     }
     list [dict get $result late_conversions] $late
-} -result {8 8}
+} -result {4 4}
 
 test search-twice {a bit that drops back to 0 above its step is not bracketed} -body {
     list [catch {search_case steps_twice.txt} message] $message
@@ -352,7 +343,7 @@ test search-twice {a bit that drops back to 0 above its step is not bracketed} -
 test search-glitch {a bit that drops back to 0 above a probe that read 1 fails in a round} -body {
     list [catch {search_case steps_glitch.txt} message] [string match "therm6 reads 0 at Tq = *" $message] \
         [lindex $::runs end 0]
-} -result {1 1 round1}
+} -result {1 1 round2}
 
 test search-backwards {a bit that falls as Tq rises fails} -body {
     list [catch {search_case steps_backwards.txt} message] [string match "therm11 reads *" $message]

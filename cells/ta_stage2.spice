@@ -1,4 +1,4 @@
-* ta_stage2: vernier time amplifier stage, gain about 7.3 at typical as drawn
+* ta_stage2: vernier time amplifier stage, gain about 6.8 at typical as drawn
 .subckt ta_stage2 a1 b1 rst a2 b2 over2 under2 vdd vss
 
 * local rst buffer
@@ -50,19 +50,19 @@ xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rs
 
 .subckt s2_latch in1 in2 out1 out2 rstb vdd vss
 xp1a out1 in1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ restores out1 when in1 falls
-xp1b out1 out2 vdd vdd sg13_lv_pmos w=0.95u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners, scaled with xn1b so G2 keeps its tracking
+xp1b out1 out2 vdd vdd sg13_lv_pmos w=0.5u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners
 xp1r out1 rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ direct reset of the latch node within the rst pulse at slow_cold
-xn1a out1 in1 m1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ input switch, 2.5 um wins back the latency that the larger MIM costs
-xn1b m1 out2 f1 vss sg13_lv_nmos w=0.95u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners, 0.95 um for matching (largest offset term of the stage)
+xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input switch
+xn1b m1 out2 f1 vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ regeneration, short channel so tau tracks Tv over the corners
 xn1f f1 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ cuts the pull-down on rst
 xp2a out2 in2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of xp1a
-xp2b out2 out1 vdd vdd sg13_lv_pmos w=0.95u l=0.15u ng=1 $ mirror of xp1b
+xp2b out2 out1 vdd vdd sg13_lv_pmos w=0.5u l=0.15u ng=1 $ mirror of xp1b
 xp2r out2 rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ mirror of xp1r
-xn2a out2 in2 m2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ mirror of xn1a
-xn2b m2 out1 f2 vss sg13_lv_nmos w=0.95u l=0.15u ng=1 $ mirror of xn1b
+xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of xn1a
+xn2b m2 out1 f2 vss sg13_lv_nmos w=0.5u l=0.15u ng=1 $ mirror of xn1b
 xn2f f2 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1f
-xc_o1_0 out1 vss cap_cmim w=6.6u l=6.6u $ node load that sets tau, holds G2 with the wider regeneration pair, 6.8 um no longer routes
-xc_o2_0 out2 vss cap_cmim w=6.6u l=6.6u $ node load that sets tau
+xc_o1_0 out1 vss cap_cmim w=2.9u l=2.9u $ node load that sets tau
+xc_o2_0 out2 vss cap_cmim w=2.9u l=2.9u $ node load that sets tau
 .ends s2_latch
 
 .subckt s2_done in1 in2 rstb rst y vdd vss

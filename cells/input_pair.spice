@@ -28,11 +28,11 @@ xk_n armed armb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak, overridden by t
 xs_p1 setb in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores setb, not timed
 xs_p2 setb armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores setb, not timed
 xs_p3 setb rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ forces setb high on rst, fast clear of out
-xs_n1 setb in s_mid vss sg13_lv_nmos w=6u l=0.13u ng=1 $ timed falling edge, area for matching
+xs_n1 setb in s_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 $ timed falling edge, area for matching
 xs_n2 s_mid armed vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on before the edge
 
 * output gate, held by its own feedback until rst
-xo_p1 out setb vdd vdd sg13_lv_pmos w=9u l=0.2u ng=1 $ timed rising edge into the stage-1 buffers, 0.2 um against the L mismatch
+xo_p1 out setb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ timed rising edge into the stage-1 buffers
 xo_p2 out holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds out high
 xo_nr out rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ clears out on rst without waiting for setb
 xo_n1 out holdb o_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds out low between conversions

@@ -1,4 +1,4 @@
-* ta_stage1: vernier time amplifier stage, gain about 4.7 at typical as drawn
+* ta_stage1: vernier time amplifier stage, gain about 4.5 at typical as drawn
 .subckt ta_stage1 a b rst a1 b1 over1 under1 vdd vss
 
 * local rst buffer
@@ -31,7 +31,7 @@ xx_p1 x in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores x, not timed
 xx_p2 x rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ forces x high on rst
 xx_n1 x in x_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ timed falling edge, strong side of the pair
 xx_n2 x_mid rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on before the edge
-xo_p out x vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 $ timed rising edge into the latch, same in both, 0.2 um against the L mismatch
+xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
 xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
 .ends s1_fast
 
@@ -42,7 +42,7 @@ xx_n1a x in x_s1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ timed falling edge, sho
 xx_n1b x_s1 in x_mid vss sg13_lv_nmos w=1.75u l=0.13u ng=1 $ next unit of the weak stack
 xx_n2 x_mid rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ on before the edge, last unit of the weak stack
 xx_c1 x_s1 x vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak clamp, holds the floating stack node at vss while x is high, so every conversion starts alike
-xo_p out x vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 $ timed rising edge into the latch, same in both, 0.2 um against the L mismatch
+xo_p out x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ timed rising edge into the latch, same in both
 xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rst
 .ends s1_slow
 
@@ -50,23 +50,23 @@ xo_n out x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears the latch input on rs
 xp1a out1 in1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ restores out1 when in1 falls
 xp1b out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ regeneration, short channel so tau tracks Tv, 2 um so the losing node recovers before the completion gate reads it
 xp1r out1 rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ direct reset of the latch node within the rst pulse at slow_cold
-xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input switch, wider or longer breaks the gain over the corners
-xn1b m1 out2 f1 vss sg13_lv_nmos w=4u l=0.13u ng=1 $ regeneration, short channel so tau tracks Tv, 4 um for matching
+xn1a out1 in1 m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ input switch
+xn1b m1 out2 f1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ regeneration, short channel so tau tracks Tv, 1 um for matching
 xn1f f1 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ cuts the pull-down on rst
 xp2a out2 in2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror of xp1a
 xp2b out2 out1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror of xp1b
 xp2r out2 rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ mirror of xp1r
 xn2a out2 in2 m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of xn1a
-xn2b m2 out1 f2 vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1b
+xn2b m2 out1 f2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of xn1b
 xn2f f2 rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of xn1f
-xc_o1_0 out1 vss cap_cmim w=6.0u l=6.0u $ node load that sets tau
-xc_o2_0 out2 vss cap_cmim w=6.0u l=6.0u $ node load that sets tau
+xc_o1_0 out1 vss cap_cmim w=4.0u l=4.0u $ node load that sets tau
+xc_o2_0 out2 vss cap_cmim w=4.0u l=4.0u $ node load that sets tau
 .ends s1_latch
 
 .subckt s1_done in1 in2 rstb rst y vdd vss
 * pmos sources on the other input, so the gate reads the difference and not the common sag
-xz_p1 z in1 in2 vdd sg13_lv_pmos w=2.6u l=0.2u ng=1 $ on once in1 is below in2, 0.2 um against the L mismatch
-xz_p2 z in2 in1 vdd sg13_lv_pmos w=2.6u l=0.2u ng=1 $ mirror of xz_p1
+xz_p1 z in1 in2 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ on once in1 is below in2, 0.3 um2 for matching
+xz_p2 z in2 in1 vdd sg13_lv_pmos w=2u l=0.15u ng=1 $ mirror of xz_p1
 xz_n1 z in2 z_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds z low while both inputs are high, 1 um to finish clearing z after rst
 xz_n2 z_mid in1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series with xz_n1
 xz_nr z rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ clears z from rst itself, against the pmos pair until the latch has recovered

@@ -222,8 +222,8 @@ At each corner the ``model`` bench runs three transistor decks on the corner's n
 stages extracted): the front end with stage 2 and the delay line's inputs as its load (29
 points from -80 to +80 ps, which also give the two-stage transfer), stage 2 alone driven
 through the input pair and a copy of stage 1's output gates (29 points from -330 to +330 ps),
-and the delay line alone, whose thresholds are found by a coarse sweep and bisection to
-0.5 ps at its input. It then runs 131072 conversions of uniform Tin over a range that covers
+and the delay line alone, whose thresholds are predicted from the tap edges of one run,
+probed about the prediction and bisected to 0.5 ps at its input. It then runs 131072 conversions of uniform Tin over a range that covers
 every code through the model in Icarus.
 
 .. list-table::

@@ -653,6 +653,21 @@ every change of the layout (which renumbers the extracted devices) gives each sa
 A 30-sample sigma is itself uncertain by about 13 % (one sigma), so we design to the sigma
 predicted from the sensitivities below.
 
+The present cells are those from before the matching work below. Stage 1, the input pair and
+stage 2 were resized for matching, drawn, checked and run through a whole CI run, and the
+resize was then taken back for two reasons. With both stages resized the model's gain
+against the transistors reached 11.6 % at slow_cold against its 10 % limit (CI run of the
+resized cells; 9.2 % with stage 1 alone resized, ``signoff sim`` of the model bench), because
+the model bench drives stage 2 alone through copies of stage 1's output gates, and the larger
+stage-1 latch and completion pmos change the edges that stage 2 sees inside the amplifier.
+And the larger latch capacitors and devices drew 0.11 mW more (1.31 against 1.20 mW on a
+copy of ``tdc_sweep`` with 9 conversions at typical, both with the line clears), which would
+put the power row over its limit again. The offset therefore stays at its figure on the
+present cells, 3.68 ps over the 30 samples with 4.68 ps predicted, and open. Even resized it
+was not met: 3.24 ps over 30 samples and 3.11 ps over 300 (``signoff sim --samples 300`` at
+typical, 3.30 ps predicted). In what follows "before" is the present cells and "resized" the
+cells that were tried.
+
 Sensitivities
 ~~~~~~~~~~~~~
 
@@ -676,15 +691,15 @@ The L draw dominates every short-channel pmos: at 0.13 um it is worth 11 to 12 m
 threshold at any width, against 2.2 to 4.3 mV of threshold sigma, and at 0.2 um it is worth
 4.5 mV. For nmos it is worth 1 to 1.5 mV, so area helps there.
 
-By group, in ps at the input (1 sigma), before (the cells of the landing, the last CI run's
-3.68 ps) and now. Both are full runs over the input pair and both stages.
+By group, in ps at the input (1 sigma), before (the present cells, the last CI run's 3.68 ps)
+and with stage 1 and the input pair resized. Both are full runs over the input pair and both stages.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Before
-     - Now
+     - Resized
    * - Input pair, both halves
      - 1.49
      - 0.97
@@ -714,7 +729,7 @@ The largest single terms, per device (each has a twin with the same term):
 
    * - Device
      - Before
-     - Now
+     - Resized
    * - Stage-1 regeneration nmos on the fast side (xlatch_p/xn2b, xlatch_n/xn1b)
      - 2.16 ps (1 um, 0.18 ps/mV)
      - 0.42 ps (4 um, 0.07 ps/mV)
@@ -749,15 +764,15 @@ falls before the slow edge arrives. Once the regeneration nmos was four times wi
 input switch became the narrow device of the stack and its sensitivity rose from 0.11 to
 0.17 ps/mV.
 
-What was changed
-~~~~~~~~~~~~~~~~
+What was tried
+~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Before
-     - Now
+     - Resized
      - Why
    * - Stage-1 regeneration nmos (xn1b, xn2b)
      - 1/0.13 um
@@ -784,7 +799,7 @@ What was changed
      - 6/0.13 um
      - threshold sigma
 
-Stage 1 is now 31.90 by 59.14 um. On the extracted stage alone (``signoff run`` of
+Resized, stage 1 was 31.90 by 59.14 um. On the extracted stage alone (``signoff run`` of
 ``signoff/ta_stage1.toml``) G1 is 4.68 / 4.78 / 4.95 / 4.18 at typ / slow_hot / slow_cold /
 fast_cold, against 4.55 / 4.69 / 4.86 / 4.11 before, so fast_cold rises by 1.7 % and
 slow_hot by 1.9 %. The law fits of ``ta_transfer`` give G1 4.25 / 4.49 / 4.67 at typ,
@@ -799,16 +814,16 @@ input pair arms as before. From ref to the later stage-1 output the total is the
 slow_hot (1.142 to 1.170 ns) and 20 ps longer at typ.
 
 The two-stage transfer (``signoff sim`` of ``ta_transfer``, extracted stages) before (the
-last CI run) and now:
+last CI run) and resized:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - gain, before
-     - gain, now
+     - gain, resized
      - gain_flatness, before
-     - gain_flatness, now
+     - gain_flatness, resized
    * - typ
      - 32.4 to 36.9
      - 32.1 to 37.3
@@ -870,28 +885,28 @@ regeneration nmos, C the side of the MIM.
    * - na 2 um, nb 4 um, C 5.55 um
      - 4.84 / 4.90 / 5.03 / 4.35
      - G1 too high
-   * - nb 4 um, C 6.0 um, pmos at 0.2 um, input pair (kept)
+   * - nb 4 um, C 6.0 um, pmos at 0.2 um, input pair (resized cells)
      - 4.68 / 4.78 / 4.95 / 4.18
      - fast_cold / slow_hot 0.874
-   * - as kept, na 4 um
+   * - as resized, na 4 um
      - 4.49 / 4.38 / 4.19 / 4.15
      - slow_cold falls by 15 %, not kept
-   * - as kept, na 3/0.2 um
+   * - as resized, na 3/0.2 um
      - 4.65 / 4.64 / 4.39 / 4.23
      - slow_cold falls by 11 %, not kept
-   * - as kept, regeneration pmos 3/0.2 um
+   * - as resized, regeneration pmos 3/0.2 um
      - 4.19 / 4.11 / 3.97 / 3.92
      - under the row's 4 at two corners, not kept
-   * - as kept, only the fast side's input switch at 4 um
+   * - as resized, only the fast side's input switch at 4 um
      - 3.86 / 3.78 / 3.82 / 3.58
      - fast_cold / slow_hot 0.95 and G1 under 4, not kept
-   * - as kept, na 4 um, buffer output pmos 6/0.2 um
+   * - as resized, na 4 um, buffer output pmos 6/0.2 um
      - 3.89 / 3.71 / 3.32 / 3.73
      - a faster edge into the latch makes it worse, not kept
-   * - as kept, na 4 um, buffer output pmos 2/0.2 um
+   * - as resized, na 4 um, buffer output pmos 2/0.2 um
      - 4.92 / 4.87 / 4.85 / 4.43
      - fast_cold / slow_hot 0.91
-   * - as kept, na 4 um, buffer output pmos 1.5/0.2 um
+   * - as resized, na 4 um, buffer output pmos 1.5/0.2 um
      - 5.31 / 5.32 / 5.45 / 4.68
      - tracking back to 0.88, G1 too high
    * - the same, C 5.5 um
@@ -902,38 +917,37 @@ regeneration nmos, C the side of the MIM.
      - tracking 0.92 at the lower gain, not kept
 
 The input switch cannot be made larger without breaking the gain over the corners, even on
-the fast side alone, and it is now the largest term. A slower edge from a weaker buffer pmos
+the fast side alone, and it became the largest term. A slower edge from a weaker buffer pmos
 restores the tracking only at a G1 about 15 % too high, and with a smaller MIM to bring G1
 back the tracking is lost again. A longer regeneration pmos does the
 same. With the switch at 2 um, a regeneration nmos of 3 to 6 um gives nearly the same sum
 for the pair, because the narrower device of the stack takes the sensitivity.
 
-The 30 samples on the present cells
+The 30 samples on the resized cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``ta_offset`` on the present cells (extracted stages) gives 29 samples with a sigma of
+``ta_offset`` on the resized cells (extracted stages) gave 29 samples with a sigma of
 3.04 ps, and sample 26 lies beyond the bench's +-12 ps search: Tout is -19.8 ps at Tin =
 +12 ps. Swept by hand with that sample's draws, its stage 1 crosses zero at +7.8 ps and the
 two stages at about +12.6 ps. The linear model gives +11.9 ps: +4.6 ps from the stage-1
 latches (the input switches xlatch_p/xn2a +1.53 ps, xlatch_n/xn1a +1.40 ps and xlatch_p/xn1a
 +1.13 ps), +2.6 ps from the stage-2 latches, +2.0 ps from the stage-1 fast buffers and
 +1.4 ps from the completion gates. It is a tail sample (3.5 sigma of the predicted 3.39 ps)
-with many terms of one sign, not a failure of the circuit. The row reads "not measured"
-until the layout or the bench changes the draws.
+with many terms of one sign, not a failure of the circuit. The bench then searched to
++-12 ps only, so the row read "not measured"; it now searches to +-20 ps.
 
 Before this change the worst of the 30 samples was sample 24 at +7.91 ps (predicted
 +9.16 ps), with +7.99 ps from the stage-1 latches, of which +4.23 ps came from one
 regeneration nmos (xlatch_n/xn1b, 1 um).
 
-What is left: the stage-1 input switches (1.39 ps each) and the stage-2 latches (1.37 ps
-together) are the largest terms now, and at 3.39 ps the predicted sigma is still above the
-3 ps limit and the 2.4 ps target. A 30-sample run on these cells passes the limit only by
-the luck of the draws.
+With stage 1 resized, the stage-1 input switches (1.39 ps each) and the stage-2 latches
+(1.37 ps together) were the largest terms, and at 3.39 ps the predicted sigma was still above
+the 3 ps limit and the 2.4 ps target.
 
 Stage 2
 ~~~~~~~
 
-Before this change stage 2 added 1.45 ps at the input, and 1.37 ps of it came from the two
+With stage 1 resized, stage 2 added 1.45 ps at the input, and 1.37 ps of it came from the two
 latches. In each latch the regeneration nmos on the fast side (xlatch_p/xn2b and
 xlatch_n/xn1b, 0.5 by 0.15 um) took 0.86 ps alone, the one on the slow side 0.34 ps, the
 regeneration pmos 0.19 ps and the input switch on the fast side 0.17 ps. The ratio of the
@@ -1003,18 +1017,18 @@ Tin = -9.8 ps); Tout is t(b2) - t(a2) on the same run.
    * - nb and pb 0.94 um, na 2.5 um, C 6.6 um
      - 7.40 / 7.34 / 6.80 / 7.42
      - latency 1690 ps, Tout -367.6 ps
-   * - nb and pb 0.95 um, na 2.5 um, C 6.6 um (kept)
+   * - nb and pb 0.95 um, na 2.5 um, C 6.6 um (resized cells)
      - 7.32 / 7.25 / 6.71 / 7.34
      - latency 1676 ps, Tout -363.1 ps
-   * - as kept, reset pmos xp1r and xp2r 12 um
+   * - as resized, reset pmos xp1r and xp2r 12 um
      - 7.67 / 7.62 / 7.09 / 7.68
      - the reset pmos loads the node, latency 1748 ps
-   * - as kept, nb and pb 0.98 um, reset pmos 9 um
+   * - as resized, nb and pb 0.98 um, reset pmos 9 um
      - 7.24 / 7.17 / 6.63 / 7.27
      - latency 1668 ps, Tout -359.2 ps
-   * - as kept, nb and pb 0.97 um, reset pmos 9 um
+   * - as resized, nb and pb 0.97 um, reset pmos 9 um
      - 7.32 / 7.26 / 6.72 / 7.35
-     - latency 1682 ps, Tout -363.3 ps; ``tdc_timing`` slow_hot resets as the kept cells (worst 3.997 ns), not kept
+     - latency 1682 ps, Tout -363.3 ps; ``tdc_timing`` slow_hot resets as the resized cells (worst 3.997 ns), not kept
 
 The wider input switch shortens the stage at slow_hot more than it costs in gain, so with it
 the regeneration pair can stay a little narrower (more gain per tau) and the latency ends up
@@ -1023,7 +1037,7 @@ the regeneration pair can stay a little narrower (more gain per tau) and the lat
 of the area. The slow side's regeneration nmos and the input switch become more sensitive
 (0.022 to 0.032 and 0.021 to 0.030 ps/mV).
 
-Sensitivities on the kept cells against before (sensitivity run as above, extracted stages,
+Sensitivities on the resized stage 2 against stage 2 before (sensitivity run as above, extracted stages,
 typical), in ps at the input:
 
 .. list-table::
@@ -1031,7 +1045,7 @@ typical), in ps at the input:
 
    * - Device or group
      - Before
-     - Now
+     - Resized
    * - Fast-side regeneration nmos (xlatch_p/xn2b, xlatch_n/xn1b), each
      - 0.86
      - 0.66
@@ -1069,11 +1083,11 @@ fast_cold (7.52 / 7.28 / 6.81 / 7.76 before). The two-stage transfer (``signoff 
 
    * - Corner
      - gain, before
-     - gain, now
+     - gain, resized
      - at 2 ps, before
-     - at 2 ps, now
+     - at 2 ps, resized
      - gain_flatness, before
-     - gain_flatness, now
+     - gain_flatness, resized
    * - typ
      - 32.1 to 37.3
      - 31.5 to 36.3
@@ -1107,15 +1121,15 @@ The gain at fast_cold falls against slow_hot, so the LSB at fast_cold moves away
 0.8 ps limit (about 0.87 ps from 0.84 ps), and fast_cold's flatness improves from 35.6 to
 31.1 %, still open.
 
-``tdc_timing`` at slow_hot (``signoff sim``, extracted stages) on the kept cells against the
-run on the cells before, conversion and reset time in ns per case:
+``tdc_timing`` at slow_hot (``signoff sim``, extracted stages) on the resized cells against the
+run with stage 1 alone resized, conversion and reset time in ns per case:
 
 .. list-table::
    :header-rows: 1
 
    * - Case (ps)
      - Before
-     - Now
+     - Resized
    * - -50
      - 2.852 / 3.872
      - 2.917 / 3.956
@@ -1142,7 +1156,7 @@ run on the cells before, conversion and reset time in ns per case:
      - 3.109 / 3.919
 
 Stage 2 itself is faster (a to the stage-2 outputs 2.565 ns at 0 ps against 2.572 ns), and
-the case after -50 ps now converts, so two cases are lost instead of three. That case sets the
+the case after -50 ps converted, so two cases were lost instead of three. That case sets the
 new worst figures, 3.293 ns to convert and 3.998 ns to reset, above the 3.28 and 3.97 ns of
 the cases that converted before. The reset of the -50 ps and 0 ps cases grows by 84 and 38 ps.
 The last node to settle is in the delay line in both runs, and a 9 um reset pmos in the latch
@@ -1150,10 +1164,10 @@ The last node to settle is in the delay line in both runs, and a 9 um reset pmos
 have not traced it further.
 
 ``ta_offset`` (30 fixed-seed samples, typical, extracted stages, new draws since the devices
-are renumbered) gives 3.24 ps on the kept cells, within the 13 % spread of the 3.30 ps
+are renumbered) gave 3.24 ps on the resized cells, within the 13 % spread of the 3.30 ps
 predicted and above the 3 ps limit. The regeneration pair cannot grow further without a larger
-MIM, and 6.6 um is the largest the layout generator routes today. Stage 2 is now 36.85 by
-54.14 um (36.85 by 55.49 um before).
+MIM, and 6.6 um is the largest the layout generator routes today. Resized, stage 2 was 36.85 by
+54.14 um (36.85 by 55.49 um as drawn now).
 
 Layout
 ------

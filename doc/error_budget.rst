@@ -71,41 +71,40 @@ root sum of squares. Each term is the sigma that the block adds at the input.
      - 1.1 ps
      - offset per mV of threshold and per % of mobility of each device, times the kit's
        sigma for its size, in root sum of squares
-     - 0.97 ps (both halves)
+     - 1.49 ps (both halves)
    * - Stage-1 vernier buffers
      - 1.25 ps
      - as above
-     - 1.29 ps (slow and fast)
+     - 1.64 ps (slow and fast)
    * - Stage-1 latches
      - 1.25 ps
      - as above
-     - 2.43 ps
+     - 3.70 ps
    * - Stage-1 completion gates
      - 0.5 ps
      - as above
-     - 0.95 ps
+     - 1.12 ps
    * - Stage 2, divided by G1
      - 0.8 ps
      - as above
-     - 1.24 ps
+     - 1.43 ps
    * - Total (root sum of squares)
      - 2.4 ps
      - ``ta_offset``, 30 fixed-seed samples at typical
-     - 3.24 ps over 30 samples (extracted stages, development run of ``signoff sim``);
-       the terms predict 3.30 ps
+     - 3.68 ps over 30 samples (extracted stages, CI); the terms predict 4.68 ps
 
 The measured terms come from a sensitivity run on the present cells (extracted stages,
 typical): each device shifted by 10 mV of threshold and 1 % of mobility in turn, its W and L
 draws converted to an equivalent threshold, times the kit's sigma for its size. Fed with each
-sample's own draws, these terms reproduce the 30 samples with a correlation of 0.97, so we
-take their root sum of squares as the design figure rather than the 30-sample estimate. The
-stage-1 latches are still
-the largest term, now through the input switch on each latch's fast side, which cannot grow
-without losing the gain at the slow corners. Stage 2 is limited by its latch MIM, which must
-grow with the regeneration pair and is at the largest size the layout generator routes. The offset is over its limit and open (design
-notes, "Offset").
+sample's own draws, these terms reproduce the 30 samples with a correlation of 0.98, so we
+take their root sum of squares (4.68 ps) as the design figure; the 30 samples read low by the
+luck of their draws. The stage-1 latches are the largest term, through the regeneration nmos
+on each latch's fast side. A resize of stage 1, the input pair and stage 2 for matching
+brought the prediction to 3.30 ps and read 3.11 ps over 300 samples, still over the limit, and
+was not kept because it moved the model's gain at slow_cold past its limit and the power over
+its own (design notes, "Offset"). The offset is over its limit and open.
 
 Two figures are over their budget: the flip-flop history (0.31 to 0.39 LSB against 0.05) and
-the offset (3.30 ps predicted against 3 ps). The DNL limit itself is held by the model's code-density
+the offset (4.68 ps predicted, 3.68 ps over 30 samples, against 3 ps). The DNL limit itself is held by the model's code-density
 run (``model`` bench, extracted stages): 0.118 to 0.145 LSB over the four corners. The model
 takes its thresholds from a rising sweep, so the flip-flop history is not in that figure.

@@ -162,8 +162,8 @@ What is not met, with the figure at the worst corner:
 
 * gain flatness at fast_cold (37 % against 20 %), because stage 2's offset shrinks there while
   stage 1's output at 10 ps does not;
-* offset sigma (3.68 ps against 3 ps, 30 samples at typical);
-* power at typical (1.64 mW against 1.2 mW);
+* offset sigma (3.68 ps against 3 ps, 30 samples at typical; the sensitivities of the
+  devices predict 4.68 ps);
 * conversion and reset time at the slow corners: after an input beyond about +-15 ps the
   internal reset ends after the next ref edge and the next conversion is lost, and where
   cases convert the last internal node settles up to 4.0 ns after the later edge;

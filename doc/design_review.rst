@@ -227,8 +227,11 @@ not built, and the part is listed in ``signoff/pending``.
        on a timed path carries 6 to 7 mV of threshold-equivalent mismatch at any width, and
        the stage-1 regeneration devices dominate (one 2-sigma device gave -1.7 ps).
      - serious
-     - Stage-1 regeneration devices at 1 um with the capacitor enlarged to keep tau; the
-       remaining terms are listed in the error budget.
+     - Stage-1 regeneration devices at 1 um with the capacitor enlarged to keep tau. The
+       sensitivities on the present cells predict 4.68 ps (3.68 ps over the 30 samples). A
+       resize of stage 1, the input pair and stage 2 for matching predicted 3.30 ps and read
+       3.11 ps over 300 samples, still over 3 ps, and was not kept because the model's gain
+       then missed its limit at slow_cold (11.6 %) and the power rose by 0.11 mW. Open.
      - Row ``offset_sigma`` (``ta_offset``, 30 fixed seeds at typical), and the sensitivity
        table in the design notes.
    * - C4
@@ -349,9 +352,16 @@ not built, and the part is listed in ``signoff/pending``.
      - Stage 1's output range is the same at every corner while Tv2 follows the gates, so x2
        reached 0.63 and the flatness 37 % at fast_cold.
      - serious
-     - Not addressed yet. With the clamped and resized stacks the fast_cold flatness is
-       37 % (CI, extracted stages).
-     - Row ``gain_flatness`` at fast_cold, open in ``signoff/pending``, and the crossings.
+     - Not mended. Split per stage on the present cells, stage 2 expands by 25 % and stage 1
+       by 9.5 % at fast_cold, where Tv2 is 58.8 ps against a stage-1 output of 41 ps at 10 ps.
+       Fourteen stage-2 attempts (design notes, "Flatness at the fast corner") show that
+       x2 near 0.5 needs Tv2 and tau2 1.4 times larger at every corner, 0.2 to 0.3 ns more
+       latency at slow_hot, where the timeline is already over; the two drawn sizings that
+       met 15.9 and 20.2 % at fast_cold took the slow_hot LSB to 2.1 ps or lost decisions
+       there. A Tv2 set by poly resistors follows the corners less, but leaves the gain at
+       its floor at fast_cold and needs resistors in the layout generator. Open with 37 %.
+     - Row ``gain_flatness`` at fast_cold, open in ``signoff/pending``, and the crossings
+       (``make crossings``, design notes).
    * - N9
      - CI took 45 minutes against an aim of 30.
      - minor

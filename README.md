@@ -23,10 +23,12 @@ real-number model agrees with the transistors, and the encoder passes its testbe
 test and the stock flow. The datasheet (`doc/datasheet.rst`) has the ports, timing, results
 and curves. The sweep is now monotonic with no missing code at every corner, including its
 first conversion after reset, and inputs in random order convert within one code of a
-straight line at every corner. Still open: at the slow corners the reset ends after the next
-ref edge when the input lies beyond about +-15 ps, so the conversion after such an input is
-lost, and neighbouring inputs a fraction of an LSB apart can come out one code out of order
-there; the gain expands too much at fast_cold, and offset and power are over their limits.
+straight line at every corner. The delay line launches only the line of the earlier input
+and clears each line from its launch, so the converter draws 1.195 mW at typical, within its
+limit. Still open: at the slow corners the reset ends after the next ref edge when the input
+lies beyond about +-15 ps, so the conversion after such an input is lost, and neighbouring
+inputs a fraction of an LSB apart can come out one code out of order; the gain expands too
+much at fast_cold, and the offset is over its limit.
 The figures below are from `signoff run` on `signoff/zaptimeamp.toml` in CI: both amplifier
 stages are simulated from their extracted layout (capacitance only), every other block from
 its schematic.

@@ -236,24 +236,24 @@ every code through the model in Icarus.
      - fast_cold
    * - DNL, codes 1 to 14 (limit 0.6 LSB)
      - 0.190 LSB
-     - 0.121 LSB
-     - 0.124 LSB
-     - 0.127 LSB
+     - 0.136 LSB
+     - 0.142 LSB
+     - 0.164 LSB
    * - Three sigma of the DNL estimate
      - 0.036 LSB
      - 0.035 LSB
-     - 0.036 LSB
-     - 0.034 LSB
+     - 0.035 LSB
+     - 0.035 LSB
    * - Model gain against the two-stage transistor run, worst of 2, 5 and 10 ps (limit 10 %)
      - +3.0 %
      - -2.5 %
      - +3.7 %
      - +4.3 %
    * - Model LSB, (Tin at code 15 - Tin at code 1) / 14
-     - 1.09 ps
-     - 1.56 ps
-     - 1.50 ps
-     - 0.85 ps
+     - 1.12 ps
+     - 1.61 ps
+     - 1.55 ps
+     - 0.87 ps
 
 These are from the ``model`` bench of the last CI run, with the stages extracted. The model
 takes stage 2's table from stage 2 driven alone, whose gain differs slightly from that of

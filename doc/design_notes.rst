@@ -1289,26 +1289,27 @@ amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last C
      - therm9 to therm15
      - quantizer delay
    * - typ
-     - -292.7 -252.9 -214.0 -174.1 -135.7 -94.9 -57.4 -17.6
-     - 24.6 63.0 99.1 138.0 176.5 215.9 254.3
-     - 389 ps
+     - -302.1 -261.7 -222.2 -180.4 -138.4 -96.5 -59.0 -18.2
+     - 25.3 64.3 100.7 141.3 183.2 223.7 263.0
+     - 420 ps
    * - slow_hot
-     - -460.1 -397.3 -336.3 -273.5 -212.1 -148.8 -90.2 -26.0
-     - 39.1 101.5 157.3 219.1 279.6 341.5 402.0
-     - 591 ps
+     - -475.4 -412.0 -348.8 -283.5 -216.8 -151.1 -91.9 -27.4
+     - 40.4 102.9 159.9 224.8 289.6 354.5 416.0
+     - 530 ps
    * - slow_cold
-     - -441.3 -379.9 -319.9 -257.6 -198.5 -135.7 -80.4 -17.1
-     - 38.2 99.1 152.6 213.5 271.6 332.6 391.2
-     - 620 ps
+     - -457.1 -394.7 -333.3 -268.6 -203.1 -138.4 -82.3 -18.2
+     - 39.0 100.8 155.5 219.4 283.0 345.9 405.6
+     - 598 ps
    * - fast_cold
-     - -193.8 -167.6 -141.3 -115.1 -89.3 -62.1 -36.8 -10.5
-     - 14.3 39.6 64.0 89.8 115.1 141.3 167.6
-     - 273 ps
+     - -200.7 -173.9 -147.0 -119.0 -90.8 -62.8 -37.7 -11.3
+     - 15.0 40.4 65.1 91.9 119.7 147.2 173.6
+     - 276 ps
 
-The model's DNL is 0.190, 0.121, 0.124 and 0.127 LSB (typ, slow_hot, slow_cold, fast_cold),
+The model's DNL is 0.190, 0.136, 0.142 and 0.164 LSB (typ, slow_hot, slow_cold, fast_cold),
 each with a three-sigma estimate error of 0.035 to 0.036 LSB from 131072 samples, and its
 gain differs from the two-stage transistor run by +3.0, -2.5, +3.7 and +4.3 %, worst at
-2 ps. Its LSB is 1.085, 1.561, 1.504 and 0.849 ps. At the slow corners stage 1 never flags
+2 ps. Its LSB is 1.116, 1.606, 1.550 and 0.874 ps. The outer thresholds lie up to 12 ps
+further out than before the line clears (see "Power"). At the slow corners stage 1 never flags
 within the front end's +-80 ps, so its flag limit is put at +-160 ps and stage 2 flags the
 range there (at 139 ps of stage-1 output).
 
@@ -1676,6 +1677,17 @@ and tau of the corner table above come from the measured latch input edges.
 
 Model and logic views
 ~~~~~~~~~~~~~~~~~~~~~
+
+**No operating point for the quantizer deck at slow_cold.** With the line clears, the
+quantizer deck's operating point did not converge at slow_cold on the two planted-fault
+copies of the delay line (the whole CI run after the line clears: ``Transient op failed,
+timestep too small`` in the prediction run of ``half_width_tap`` and ``shared_tap``), while
+the unpatched delay line happened to converge; the lines' latches and flip-flops have no
+preferred state. The fault was not caught because its bench could not run. The deck now
+starts from zero (``uic``) under the 250 ps rst pulse that opens every run, as the converter
+benches do, and the warm-up conversion must still read all zeros. This was checked with
+``signoff sim`` of the model bench at slow_cold on the unpatched cells and on both patched
+copies; a whole CI run on it was not made.
 
 **Stage-2 inputs that fell at half period.** The first stage-2 table run drove a1 and b1
 from plain inverters, which fell again 2 ns after their rising edge, while stage 1 holds its

@@ -346,8 +346,15 @@ not built, and the part is listed in ``signoff/pending``.
    * - N7
      - No caught circuit fault moves a figure of the model; the half-width tap escapes.
      - serious
-     - Not addressed yet; the half-width tap stays a listed escape.
-     - Listed in ``signoff/pending`` (``zaptimeamp:faults:half_width_tap``).
+     - A second quantizer fault, line_p's fourth flip-flop wired to tap 5 (``shared_tap``),
+       makes therm12 flip with therm13, so code 12 is never read, and model_dnl reads
+       above 1 LSB at every corner. The model bench now predicts each threshold from the
+       tap edges of one run, probes three times about each prediction and bisects, so it
+       needs 7 rounds and about 125 conversions of 2.7 ns against 8 rounds and 145 of 3.1 ns;
+       its code density reruns with four times the samples when a doubled code raises the
+       estimate's error. The half-width tap stays a listed escape.
+     - Faults ``shared_tap`` (caught) and ``half_width_tap`` (listed in ``signoff/pending``)
+       on row ``model_dnl`` in every ``signoff run``.
    * - N8
      - Stage 1's output range is the same at every corner while Tv2 follows the gates, so x2
        reached 0.63 and the flatness 37 % at fast_cold.
@@ -369,8 +376,11 @@ not built, and the part is listed in ``signoff/pending``.
        took 10 to 13 minutes a corner and runs again at every corner, two at a time, for the
        planted half-width tap. It now runs its three block decks side by side and
        each bisection round of the quantizer as three runs at once: 6 minutes a corner in
-       CI, and CI took 34 minutes on 8 cores. The aim of 30 is not met; the four sweeps of
-       22 to 25 minutes set the floor.
+       CI, and CI took 34 minutes on 8 cores. The model bench then moved to a predicted
+       search with a 2.7 ns cycle (about 125 conversions against 145), and the line clears
+       halved the delay line's activity. The last whole CI run took 63 minutes, with crossing
+       runs sharing the machine, so its wall time does not show the gain; the aim of 30 is
+       not met and not measured on a quiet machine.
      - CI wall time, recorded in the design notes.
    * - N10
      - No document said that the converter needs no stability or start-up check.

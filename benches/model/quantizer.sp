@@ -46,7 +46,7 @@ save v(vdd) v(a2) v(b2) v(rst) v(sample) v(xdut.ckp) v(xdut.ckn)
 + v(xdut.rn1) v(xdut.rn2) v(xdut.rn3) v(xdut.rn4) v(xdut.rn5) v(xdut.rn6) v(xdut.rn7) v(xdut.rn8)
 + v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8)
 + v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
-tran 1p $&stop 0 20p
+tran 1p $&stop 0 20p uic
 let vdd_volts = v(vdd)[0]
 let vh = vdd_volts / 2
 let band = 0.1

@@ -37,16 +37,16 @@ its schematic.
 |---|---|---|---|---|---|---|
 | Two-stage gain, 1 to 10 ps | 20 to 60 | 32.4 to 36.9 | 35.4 to 37.3 | 35.0 to 37.7 | 27.2 to 37.5 | `ta_transfer`, extracted |
 | Gain against its 2 ps value | at most 20 % | 13.6 % | 4.8 % | 6.9 % | 37.1 % | `ta_transfer`, extracted |
-| Input LSB | 0.8 to 2.0 ps | 1.125 ps | 1.75 ps | 1.614 ps | 0.857 ps | `tdc_sweep`, extracted |
-| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 13 | 0, 0, 13 | 0, 0, 16 | `tdc_sweep`, extracted |
+| Input LSB | 0.8 to 2.0 ps | 1.143 ps | 1.775 ps | 1.705 ps | 0.875 ps | `tdc_sweep`, extracted |
+| Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 12 | 0, 0, 13 | 0, 0, 16 | `tdc_sweep`, extracted |
 | Conversions lost of 81 (own row) | 0 | 0 | 0 | 0 | 0 | `tdc_sweep`, extracted |
-| Codes out of order or off the line, 24 random inputs (own row) | 0 | 0 | 2 | 1 | 0 | `tdc_random`, extracted |
-| Power at 250 MS/s | at most 1.2 mW at typ | 1.64 mW | | | | `tdc_sweep`, extracted |
-| Conversion / last node idle, worst case | at most 3.5 ns at slow | 1.97 / 2.72 ns | bench fails (cases lost); 3.28 / 3.97 ns | bench fails (cases lost); 3.29 / 4.00 ns | 1.32 / 2.47 ns | `tdc_timing`, extracted |
+| Codes out of order or off the line, 24 random inputs (own row) | 0 | 0 | 2 | 2 | 0 | `tdc_random`, extracted |
+| Power at 250 MS/s | at most 1.2 mW at typ | 1.195 mW | | | | `tdc_sweep`, extracted |
+| Conversion / last node idle, worst case | at most 3.5 ns at slow | 1.97 / 2.79 ns | bench fails (cases lost); 3.29 / 3.98 ns | bench fails (cases lost); 3.29 / 3.99 ns | 1.33 / 2.47 ns | `tdc_timing`, extracted |
 | Offset sigma, 30 samples | at most 3 ps | 3.68 ps | | | | `ta_offset`, extracted |
 | Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.11 to 4.86 / -0.08 to 0.43 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
 | Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 6.81 to 7.76 / -0.29 to -0.17 ps | | | | `stage2_gain`, extracted |
-| Model DNL, code density | at most 0.6 LSB | 0.190 LSB | 0.121 LSB | 0.124 LSB | 0.127 LSB | `model`, model from extracted-stage runs |
+| Model DNL, code density | at most 0.6 LSB | 0.190 LSB | 0.136 LSB | 0.142 LSB | 0.164 LSB | `model`, model from extracted-stage runs |
 | Model gain against the two-stage transistor run | within 10 % | +3.0 % | -2.5 % | +3.7 % | +4.3 % | `model`, model against extracted stages |
 | Encoder testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | `encoder_bench`, `encoder_reset`, Icarus |
 | Encoder flow: route violations, worst setup / hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 0.070 / 0.067 ns | | | | `encoder_flow`, routed netlist |
@@ -62,9 +62,14 @@ conversion before it, the corner table, the gain over the corners, the offset's
 contributors, the layout and every design failure met, and `doc/error_budget.rst` the split
 of the DNL and offset limits. Every row of the specification that is not met, and the
 planted fault that escapes (a line_p tap at half width), is listed in `signoff/pending` with
-its reason and the worst consequence its bench shows. The last CI run on a clean clone took
-2058 s (34 minutes) of wall time on 8 cores; it ended SIGNOFF PASS for both stage configurations
-and SIGNOFF OPEN for the converter.
+its reason and the worst consequence its bench shows. The figures above are from the last whole CI
+run on a clean clone, made with the line clears; it took 3781 s (63 minutes) of wall time on
+8 cores while other runs shared the machine, and ended SIGNOFF PASS for both stage
+configurations and SIGNOFF FAIL for the converter: every row that failed is on the pending
+list, but both planted quantizer faults went uncaught because their model bench found no
+operating point at slow_cold. The deck now starts from zero (design notes, "Model and logic
+views"); that was checked with the model bench at slow_cold alone, and CI has not been run
+on it.
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
 deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):

@@ -1350,6 +1350,13 @@ cross-coupling to the other chain pulls its r node up with the other chain's f e
 holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and escapes
 ``model_dnl``. It is kept as a listed escape.
 
+The planted shared tap (``tests/faults/shared_tap.patch``: line_p's fourth flip-flop takes
+its data from tap 5, as a wiring slip would) makes therm12 flip together with therm13, so
+code 12 is never read and the codes on either side take its width. The model's DNL then
+reads 1.180 LSB at slow_cold (``signoff sim`` of the model bench on a patched copy of the
+present cells), against 0.148 LSB without the fault, and the fault is caught by
+``model_dnl`` at every corner of the whole CI run (see "CPU time").
+
 CPU time
 --------
 
@@ -1687,7 +1694,8 @@ preferred state. The fault was not caught because its bench could not run. The d
 starts from zero (``uic``) under the 250 ps rst pulse that opens every run, as the converter
 benches do, and the warm-up conversion must still read all zeros. This was checked with
 ``signoff sim`` of the model bench at slow_cold on the unpatched cells and on both patched
-copies; a whole CI run on it was not made.
+copies (DNL 0.148 LSB on the unpatched cells, 1.180 with ``shared_tap`` and 0.485 with
+``half_width_tap``); the whole CI run that followed is given under "CPU time".
 
 **Stage-2 inputs that fell at half period.** The first stage-2 table run drove a1 and b1
 from plain inverters, which fell again 2 ns after their rising edge, while stage 1 holds its

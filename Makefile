@@ -46,8 +46,13 @@ signoff: cosim layout
 	signoff run signoff/zaptimeamp.toml
 
 # both amplifier stages drawn in KLayout: build/layout/*.gds and doc/layout_*.png
+# The kit's PCell library writes its preprocessed modules under a fixed name in the
+# temporary folder, so each build takes its own, or two builds at once collide.
+LAYOUT_TMP = $(abspath build/layout/tmp)
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_stages.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ta_stages.py
 
 # the whole converter at typical
 typ: cosim layout

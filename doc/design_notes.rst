@@ -1682,6 +1682,14 @@ consistent with their own Tv bound and takes the largest one whose rms error is 
 times the lowest. Near a linear transfer (slow_hot) the fit is poorly conditioned, so the Tv
 and tau of the corner table above come from the measured latch input edges.
 
+**Two layout builds at once.** With ``vernier_swap`` moved to the stage-1 configuration beside
+``latch_width``, both faults rebuilt the layout at the same time and one build failed
+(``FileNotFoundError: /tmp/via_stack_code_pre.py``), which counts as no catch. The kit's
+PCell library writes each preprocessed module under a fixed name in the temporary folder and
+deletes it after loading, so two KLayout runs remove each other's file. ``make layout`` now
+gives KLayout a temporary folder of its own under ``build/layout``, and both faults are caught
+(``signoff run`` of ``signoff/ta_stage1.toml``, 20 s for both).
+
 Model and logic views
 ~~~~~~~~~~~~~~~~~~~~~
 

@@ -39,7 +39,10 @@ proc spice::corner_files {} {
 
 # Starts one deck in batch mode in its own folder, in the background, and returns a
 # handle for spice::finish. The exit status is written to a file of its own once
-# ngspice has ended, so the caller can wait for several runs at once.
+# ngspice has ended, so the caller can wait for several runs at once. The runs take a
+# lower priority: in a whole sign-off they share the machine with the converter benches,
+# whose longest run sets the sign-off's length, and they have several runs to fill the
+# cores that those leave.
 proc spice::start {folder deck} {
     variable running
     if {![file isdirectory $folder]} {
@@ -48,7 +51,7 @@ proc spice::start {folder deck} {
     set name [file rootname [file tail $deck]]
     set status [file join [file normalize $folder] $name.status]
     file delete -force $status $status.part
-    set pid [exec sh -c {(cd "$1" && exec ngspice -b "$2" > "$3.log" 2>&1); echo $? > "$4.part"; mv "$4.part" "$4"} \
+    set pid [exec sh -c {(cd "$1" && exec nice -n 10 ngspice -b "$2" > "$3.log" 2>&1); echo $? > "$4.part"; mv "$4.part" "$4"} \
         sh $folder [file tail $deck] $name $status &]
     lappend running $pid
     return [list $folder $deck $pid]

@@ -170,6 +170,17 @@ What is not met, with the figure at the worst corner:
 * inputs in random order at the slow corners, where two inputs a fraction of an LSB apart at a
   transition can read one code out of order (the flip-flops' history).
 
+Five crossings of the ranges are run outside the sign-off (``make crossings``, stages
+extracted; the design notes give the whole table). They add these misses:
+
+* at ff, 1.32 V, -40 C with worst-case passives the gain at 10 ps is 46 % above its 2 ps value
+  and the LSB is 0.786 ps, so inputs beyond about +-5.5 ps read full scale;
+* at ss, 1.32 V, -40 C the gain at 10 ps is 29 % above its 2 ps value;
+* at ss, 1.08 V with best-case passives, at 105 C and at -40 C, a conversion after an
+  out-of-range input is lost and +50 ps reads under-range, as at the slow corners;
+* at ff, 1.08 V, 105 C and at ss, 1.08 V, -40 C with best-case passives, one pair of random
+  inputs 0.05 ps apart reads one code out of order.
+
 Curves
 ------
 

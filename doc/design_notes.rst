@@ -1226,15 +1226,13 @@ conversion of the other sign.
 Crossings
 ---------
 
-``make crossings`` runs ``ta_transfer``, ``tdc_timing`` and ``tdc_sweep`` at five crossings of
-the specification's ranges through ``benches/crossings/crossings.toml`` (outside CI): slow and
-cold at high supply (ss, 1.32 V, -40 C), fast and hot at low supply (ff, 1.08 V, 105 C), and
-passives against transistors (ff, 1.32 V, -40 C with worst-case passives; ss, 1.08 V at 105 C
-and at -40 C with best-case passives). On the present cells, with the stages extracted, it was
-run for ``ta_transfer`` and ``tdc_timing`` (``make crossings CROSSING_BENCHES="ta_transfer
-tdc_timing"``); ``tdc_sweep`` was run at the crossings only on the cells of the first landing
-(schematic stages), where it gave an LSB of 1.089 and 1.232 ps with monotonic codes at
-slow_cold_high and fast_hot_low.
+``make crossings`` runs ``ta_transfer``, ``tdc_timing``, ``tdc_sweep`` and ``tdc_random`` at
+five crossings of the specification's ranges through ``benches/crossings/crossings.toml``
+(outside CI): slow and cold at high supply (ss, 1.32 V, -40 C), fast and hot at low supply
+(ff, 1.08 V, 105 C), and passives against transistors (ff, 1.32 V, -40 C with worst-case
+passives; ss, 1.08 V at 105 C and at -40 C with best-case passives). The figures below are
+from ``make crossings CROSSING_JOBS=6`` on commit 32b559f (the present cells, stages
+extracted, every other block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1246,31 +1244,82 @@ slow_cold_high and fast_hot_low.
      - slow_hot_bcs
      - slow_cold_bcs
    * - gain (20 to 60)
-     - 38.1 to 48.0
-     - 26.7 to 30.1
-     - 31.3 to 45.5
-     - 29.7 to 31.7
-     - 23.7 to 24.7
-   * - gain_error_pct (at most 20)
-     - 25.4, missed
-     - 11.9
-     - 44.0, missed
-     - 6.0
-     - 2.9
+     - 40.2 to 52.1
+     - 25.3 to 27.8
+     - 30.9 to 45.5
+     - 30.8 to 32.3
+     - 30.3 to 31.8
+   * - gain_flatness (at most 20 %)
+     - 28.9, missed
+     - 9.7
+     - 46.4, missed
+     - 4.1
+     - 4.2
+   * - lsb (0.8 to 2.0 ps)
+     - 0.893
+     - 1.462
+     - 0.786, missed
+     - 2.000
+     - 1.944
+   * - monotonic, missing codes, codes spanned
+     - 0, 0, 16
+     - 0, 0, 15
+     - 0, 0, 16
+     - 0, 0, 11
+     - 0, 0, 11
+   * - conversions lost of 81
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - conversion / reset (at most 3.5 ns)
-     - 2.02 / 2.49
-     - 2.11 / 2.56
-     - 1.40 / 2.36
+     - 1.97 / 2.75
+     - 2.04 / 2.78
+     - 1.35 / 2.47
      - bench fails
      - bench fails
+   * - range cases, valid after reset
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - bench fails
+     - bench fails
+   * - random_order (24 inputs)
+     - 0
+     - 1, missed
+     - 0
+     - 0
+     - 1, missed
+   * - power over the sweep
+     - 1.42 mW
+     - 1.01 mW
+     - 1.51 mW
+     - 0.96 mW
+     - 0.96 mW
 
-At slow_hot_bcs and slow_cold_bcs ``tdc_timing`` fails as it does at the locked slow corners
-(a case is dropped). fast_cold_wcs repeats the fast_cold flatness miss. slow_cold_high is a
-new miss: at 1.32 V and -40 C the slow corner's stages gain more at 10 ps than at 2 ps
-(25.4 %), the same expansion as at fast_cold with a smaller Tv2. None of these could become a
-row of the converter's configuration (its corners carry their own passives, and the expansion
-at fast_cold is already open), so all four stand in ``signoff/pending`` under crossing keys,
-with these figures.
+Power is held at typical only, and is printed here for reference.
+
+At slow_cold_high and fast_cold_wcs the gain expands as at fast_cold: stage 1's output
+range moves little between corners while Tv2 follows the gates (see "Flatness at the fast
+corner"). At slow_cold_high stage 2 also leaves two points beyond 10 ps undecided at the
+amplifier output. At fast_cold_wcs the gain is highest, so the LSB falls to 0.786 ps and the
+15 thresholds lie within -5.9 to +5.1 ps. Inputs beyond about +-5.5 ps then read full scale,
+so the converter does not cover its +-10 ps there.
+
+At slow_hot_bcs and slow_cold_bcs ``tdc_timing`` fails as it does at the locked slow corners.
+The -10 ps case, which follows -20 ps, is not converted (no sample or rst pulse in its own
+cycle), +50 ps reads code 0 with the under flag instead of full scale with the over flag,
+and where cases convert the last node settles up to 4.0 ns after the later input edge. At
+slow_cold_bcs the case without an fb edge, which follows +50 ps, is lost too.
+
+At fast_hot_low and slow_cold_bcs ``tdc_random`` counts one pair out of order: 0.68 ps reads
+9 and 0.73 ps then reads 8, the pair that the flip-flops' history puts out of order at the
+locked slow corners (see "The code that depended on the conversion before it").
+
+None of these could become a row of the converter's configuration (its corners carry their
+own passives, and the causes are already open there), so all five crossings stand in
+``signoff/pending`` under crossing keys, with these figures.
 
 Model
 -----

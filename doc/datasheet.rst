@@ -246,14 +246,14 @@ every code through the model in Icarus.
      - slow_cold
      - fast_cold
    * - DNL, codes 1 to 14 (limit 0.6 LSB)
-     - 0.190 LSB
+     - 0.191 LSB
      - 0.136 LSB
-     - 0.142 LSB
+     - 0.148 LSB
      - 0.164 LSB
    * - Three sigma of the DNL estimate
      - 0.036 LSB
      - 0.035 LSB
-     - 0.035 LSB
+     - 0.036 LSB
      - 0.035 LSB
    * - Model gain against the two-stage transistor run, worst of 2, 5 and 10 ps (limit 10 %)
      - +3.0 %
@@ -266,7 +266,7 @@ every code through the model in Icarus.
      - 1.55 ps
      - 0.87 ps
 
-These are from the ``model`` bench of the last CI run, with the stages extracted. The model
+These are from the ``model`` bench of the last whole CI run (commit 400c565), with the stages extracted. The model
 takes stage 2's table from stage 2 driven alone, whose gain differs slightly from that of
 stage 2 inside the amplifier, which is most of the gain difference. The thresholds are those
 of a rising sweep of Tq: the flip-flops' history of 12 to 15 ps at the amplifier output

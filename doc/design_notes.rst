@@ -1328,7 +1328,8 @@ The ``model`` bench (``signoff run`` of the converter's configuration, stages ex
 measures at each corner the front end's table (input pair and stage 1, against Tin at the
 pins), stage 2's own table and the quantizer's 15 thresholds through its flip-flops, writes
 ``model_params.txt`` and runs the model's code density in Icarus. Its thresholds, at the
-amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last CI run:
+amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last whole CI run
+(commit 400c565):
 
 .. list-table::
    :header-rows: 1
@@ -1338,23 +1339,23 @@ amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last C
      - therm9 to therm15
      - quantizer delay
    * - typ
-     - -302.1 -261.7 -222.2 -180.4 -138.4 -96.5 -59.0 -18.2
-     - 25.3 64.3 100.7 141.3 183.2 223.7 263.0
+     - -302.1 -261.7 -222.2 -180.5 -137.9 -96.5 -58.6 -18.2
+     - 25.2 64.3 100.6 141.2 183.1 223.6 262.9
      - 420 ps
    * - slow_hot
      - -475.4 -412.0 -348.8 -283.5 -216.8 -151.1 -91.9 -27.4
-     - 40.4 102.9 159.9 224.8 289.6 354.5 416.0
+     - 40.4 102.9 159.9 225.2 290.0 354.5 416.0
      - 530 ps
    * - slow_cold
-     - -457.1 -394.7 -333.3 -268.6 -203.1 -138.4 -82.3 -18.2
-     - 39.0 100.8 155.5 219.4 283.0 345.9 405.6
-     - 598 ps
+     - -457.3 -394.9 -333.9 -268.5 -203.4 -138.2 -82.2 -18.4
+     - 39.4 101.1 155.4 219.4 283.0 346.2 405.6
+     - 599 ps
    * - fast_cold
-     - -200.7 -173.9 -147.0 -119.0 -90.8 -62.8 -37.7 -11.3
-     - 15.0 40.4 65.1 91.9 119.7 147.2 173.6
+     - -200.7 -173.9 -147.1 -119.1 -90.8 -62.9 -37.7 -11.3
+     - 14.9 40.6 65.0 91.8 119.6 147.1 173.5
      - 276 ps
 
-The model's DNL is 0.190, 0.136, 0.142 and 0.164 LSB (typ, slow_hot, slow_cold, fast_cold),
+The model's DNL is 0.191, 0.136, 0.148 and 0.164 LSB (typ, slow_hot, slow_cold, fast_cold),
 each with a three-sigma estimate error of 0.035 to 0.036 LSB from 131072 samples, and its
 gain differs from the two-stage transistor run by +3.0, -2.5, +3.7 and +4.3 %, worst at
 2 ps. Its LSB is 1.116, 1.606, 1.550 and 0.874 ps. The outer thresholds lie up to 12 ps
@@ -1393,8 +1394,9 @@ rst 1.1 ns after the later edge against a quantizer delay of at most 0.62 ns (sl
 With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r inverter of
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about
 +15 ps and those of therm13 and therm15 by 2 to 6 ps at typical (``signoff sim`` on a patched
-copy of the cells of the first landing), and the model's DNL reads 0.416, 0.429, 0.438 and
-0.411 LSB (the fault's run in the last CI, present cells). The tap's weak
+copy of the cells of the first landing), and the model's DNL reads 0.450, 0.469, 0.485 and
+0.423 LSB (typ, slow_hot, slow_cold, fast_cold; the fault's run in the last whole CI run,
+present cells). The tap's weak
 cross-coupling to the other chain pulls its r node up with the other chain's f edge, which
 holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and escapes
 ``model_dnl``. It is kept as a listed escape.
@@ -1403,62 +1405,103 @@ The planted shared tap (``tests/faults/shared_tap.patch``: line_p's fourth flip-
 its data from tap 5, as a wiring slip would) makes therm12 flip together with therm13, so
 code 12 is never read and the codes on either side take its width. The model's DNL then
 reads 1.180 LSB at slow_cold (``signoff sim`` of the model bench on a patched copy of the
-present cells), against 0.148 LSB without the fault, and the fault is caught by
-``model_dnl`` at every corner of the whole CI run (see "CPU time").
+present cells), against 0.148 LSB without the fault. In the last whole CI run it reads
+1.113, 1.175, 1.180 and 1.159 LSB (typ, slow_hot, slow_cold, fast_cold), and the fault is
+caught by ``model_dnl`` at every corner (see "CPU time").
 
 CPU time
 --------
 
 One ngspice thread a run, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of
-each input edge. The times below are the wall time of each run in the last CI run (``.ci/run``
-on a clean clone, 8 cores). Up to eight benches run at once and the model bench runs up to
-five ngspice processes of its own, so the machine was oversubscribed for the first quarter
-minutes and the times are somewhat above each run's CPU time.
+each input edge. The figures below are from the last whole CI run (``.ci/run`` on a clean
+clone of commit 400c565, 8 cores, nothing else running on the machine). Wall time is from each
+run folder's creation to its last file; CPU is the user and system time of each ngspice or
+Icarus process, read from ``/proc`` every 10 s from the eleventh minute of the run, so runs
+that ended before then have a wall time only.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Time a run (typ, slow_hot, slow_cold, fast_cold)
-     - Per simulated ns
+     - Wall time a run (typ, slow_hot, slow_cold, fast_cold)
+     - CPU a run
+     - CPU per simulated ns
    * - ``tdc_sweep`` (81 conversions, 337 ns)
-     - 1375, 1302, 1386, 1473 s
-     - 3.9 to 4.4 s
+     - 1589, 1464, 1573, 1787 s
+     - 1577, 1454, 1565, 1775 s
+     - 4.3 to 5.3 s
    * - ``tdc_timing`` (109 ns)
-     - 394, 501, 557, 434 s
-     - 3.6 to 5.1 s
+     - 429, 367, 406, 471 s
+     - 419 s (typ), 463 s (fast_cold); slow corners not sampled
+     - 3.8 to 4.2 s
    * - ``tdc_random`` (24 conversions and two clocks, 105 ns)
-     - 346, 324, 321, 357 s
-     - 3.0 to 3.4 s
+     - 403, 360, 400, 482 s
+     - 401, 358, 398, 473 s
+     - 3.4 to 4.5 s
    * - ``ta_transfer`` (129 ns)
-     - 88, 81, 95, 95 s
-     - 0.6 to 0.7 s
+     - 123, 96, 114, 122 s
+     - not sampled
+     - at most 1.0 s (wall)
    * - ``ta_offset`` (one sample, 3 to 5 conversions)
-     - about 12 s each, 30 samples at typ
+     - 12 to 28 s a sample, 509 s for the 30 samples at typ
+     - not sampled
      -
    * - ``ta_noise``
-     - 10 to 12 s
+     - 14 to 17 s
+     - not sampled
      -
-   * - ``model`` (front end 121 ns and stage 2 121 ns beside the quantizer's 8 rounds of
-       three runs, about 140 conversions of 3.1 ns in all, then 131072 model conversions in
-       Icarus)
-     - 364, 343, 370, 372 s
-     - about 1 s (delay line alone), 1.1 to 1.6 s (front end)
+   * - ``model`` (front end 121 ns and stage 2 121 ns beside the quantizer's predicted search,
+       about 125 conversions of 2.7 ns, then 131072 model conversions in Icarus)
+     - 1159, 1123, 1091, 1053 s, at a lower priority than the converter benches
+     - 775 to 825 s (from the fault runs below, which were sampled whole)
+     - about 1 s (delay line alone)
+   * - ``encoder_flow`` (synthesis, place and route of the encoder)
+     - 72 s
+     - not sampled
+     -
 
-The model bench alone at typical takes 182 s of wall time and 568 s of CPU (``signoff sim``),
-against 453 s of both before its runs went side by side: the warm-up conversion of each extra
-run and ngspice's start-up cost about 25 % more CPU, for a bench that is 2.5 times shorter.
+The model bench alone at typical takes 182 s of wall time (``signoff sim``). In CI it runs
+at a lower priority (``nice``) beside the converter benches and takes what they leave, so its
+wall time is about a quarter of the spec step but it does not lengthen it.
 
-CI took 2058 s (34 minutes) of wall time on 8 cores: under a minute to build and test,
-about 20 s for the two stage configurations, 1571 s for the converter's rows, set by the
-four sweeps of 22 to 25 minutes, and 449 s for its three faults, the longest being the
-half-width tap's model bench at every corner, two at a time. The landing run before the
-model bench went side by side took 5246 s, with the model bench at 10 to 13 minutes a corner.
-The whole converter costs 3.0 to 5.1 s of CPU a simulated ns against a target of 2 s. The
-delay line (about 500 MOS on two complementary chains a line and 34 flip-flop loads) is the
-largest part. Looser solver settings for the quantizer (reltol 1e-3, six rounds to 1 ps) cut the model
-bench from 8.8 to 4.2 minutes at typical on the cells of the first landing, but moved the
-thresholds by up to 5.4 ps, so they were not taken.
+CI took 3187 s (53 minutes) of wall time and 22600 s of CPU (user, nice and system time of
+the whole machine over the run, from ``/proc/stat`` every 30 s): 58 s and about 180 s of CPU to
+build, test and sign off both stage configurations, 2179 s and about 15,200 s of CPU for the
+converter's rows, set by the four sweeps of 24 to 30 minutes, and 950 s and about 7,200 s of
+CPU for its three faults, the model bench of the half-width tap and of the shared tap at every
+corner (3294 s and 3100 s of CPU) and the vernier swap on the stage-1 gain (about 20 s). The
+machine was busy on 7.0 of its 8 cores over the spec step and 7.6 over the faults, so CI is set
+by its CPU: on 8 cores it cannot take less than 22600 / 8 = 2825 s (47 minutes) however the
+runs are ordered or split, and the aim of 30 minutes needs the CPU to fall by about 36 %, to
+14,400 s. The four sweeps are 28 % of it and the two faults' model benches another 28 %. The
+whole converter costs 3.4 to 5.3 s of CPU a simulated ns against a target of 2 s; the delay
+line (about 500 MOS on two complementary chains a line and 34 flip-flop loads) is the largest
+part.
+
+Attempts to shorten CI, each recorded with its run:
+
+1. Transient truncation tolerance (``trtol``) 1 (the converter decks' setting), 3 and 7 on
+   ``tdc_sweep`` at typ, run outside CI on copies of the converter: 1217, 1193 and 1204 s of
+   user CPU, the same codes. No gain; not taken.
+2. Trapezoidal integration with ``trtol`` 3 on ``tdc_sweep`` at typ: 1232 s of CPU. No gain;
+   not taken.
+3. ``reltol`` 1e-3 against the decks' 1e-4 on ``tdc_sweep`` at typ: 855 s of CPU (-29 %),
+   but 2 of the 81 codes moved (4.25 ps read 11 instead of 12, 6.5 ps read 13 instead of 14)
+   and ``tdc_random`` at slow_cold read 1 out of order instead of 2, so the looser tolerance
+   changes what the bench measures. Not taken. The same setting on the quantizer of the model
+   bench (with six rounds to 1 ps) had halved its time on the cells of the first landing but
+   moved the thresholds by up to 5.4 ps.
+4. The planted vernier swap is aimed at the stage-1 gain row (one stage simulated alone,
+   about 20 s) instead of the four ``ta_transfer`` runs of the converter. Taken.
+5. The model bench runs its own ngspice processes at a lower priority and the longest benches
+   are listed first, so that the sweeps have the cores. Taken; the spec step's wall time did
+   not change (2157 s before, 2179 s after), since ``signoff`` starts the benches in its own
+   order and the step is bound by its CPU.
+
+Earlier the model bench ran its three block decks side by side, bisected each quantizer round
+as three runs at once and moved to a predicted search with a 2.7 ns cycle, from 10 to 13
+minutes a corner to 3 minutes alone, and the line clears halved the delay line's activity.
+The 30-minute aim is not met; it is listed as open in the pending list (``ci_wall_time``).
 
 Step halving
 ------------

@@ -27,12 +27,12 @@ DNL
      - 0.30 LSB
      - ``ta_transfer`` points in 1 ps steps: max over the used range of G_mean / G_local - 1,
        where G_local is the slope between adjacent points
-     - 0.11 (typ), 0.12 (slow_hot), 0.13 (slow_cold), 0.17 LSB (fast_cold), ``ta_transfer`` of the last sign-off run, extracted stages
+     - 0.150 (typ), 0.153 (slow_hot), 0.155 (slow_cold), 0.142 LSB (fast_cold) over the points whose amplifier output lies between therm1 and therm15 of the same run's ``model`` bench; ``ta_transfer`` of the whole CI run on commit 400c565, extracted stages
    * - Stage gain spread (P and N halves of a stage unequal)
      - 0.05 LSB
      - ``ta_transfer``: (Tout(+Tin) + Tout(-Tin)) / (Tout(+Tin) - Tout(-Tin)) over 1 to 10 ps,
        the relative width difference of the codes on either side of the centre
-     - 2.8 % (typ) to 4.8 % (slow_hot) between the halves, 0.014 to 0.024 LSB; same runs
+     - 1.8 % (fast_cold) to 4.4 % (slow_cold) between the halves, worst at 1 ps, 0.009 to 0.022 LSB; same runs
    * - Centre-code skew of the two lines
      - 0.05 LSB
      - thresholds 8 and 9 (t(b2) - t(a2) at which they flip, through the flip-flops), against
@@ -50,7 +50,7 @@ DNL
    * - Total
      - 0.60 LSB
      -
-     - 0.46 to 0.62 LSB from the terms above, without tap mismatch; the model's code density reads 0.118 to 0.145 LSB (without the flip-flop history)
+     - 0.50 to 0.60 LSB from the terms above, without tap mismatch; the model's code density reads 0.136 to 0.191 LSB (without the flip-flop history)
 
 Offset
 ------
@@ -106,5 +106,6 @@ its own (design notes, "Offset"). The offset is over its limit and open.
 
 Two figures are over their budget: the flip-flop history (0.31 to 0.39 LSB against 0.05) and
 the offset (4.68 ps predicted, 3.68 ps over 30 samples, against 3 ps). The DNL limit itself is held by the model's code-density
-run (``model`` bench, extracted stages): 0.118 to 0.145 LSB over the four corners. The model
+run (``model`` bench, extracted stages, whole CI run on commit 400c565): 0.136 to 0.191 LSB
+over the four corners. The model
 takes its thresholds from a rising sweep, so the flip-flop history is not in that figure.

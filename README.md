@@ -46,7 +46,7 @@ its schematic.
 | Offset sigma, 30 samples | at most 3 ps | 3.68 ps | | | | `ta_offset`, extracted |
 | Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.11 to 4.86 / -0.08 to 0.43 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |
 | Stage-2 gain / offset at its output (own rows), over the four corners | 4 to 8 / +-15 ps | 6.81 to 7.76 / -0.29 to -0.17 ps | | | | `stage2_gain`, extracted |
-| Model DNL, code density | at most 0.6 LSB | 0.190 LSB | 0.136 LSB | 0.142 LSB | 0.164 LSB | `model`, model from extracted-stage runs |
+| Model DNL, code density | at most 0.6 LSB | 0.191 LSB | 0.136 LSB | 0.148 LSB | 0.164 LSB | `model`, model from extracted-stage runs |
 | Model gain against the two-stage transistor run | within 10 % | +3.0 % | -2.5 % | +3.7 % | +4.3 % | `model`, model against extracted stages |
 | Encoder testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | `encoder_bench`, `encoder_reset`, Icarus |
 | Encoder flow: route violations, worst setup / hold slack (slow and fast, 5 % derate) | 0, at least 0 ns | 0, 0.070 / 0.067 ns | | | | `encoder_flow`, routed netlist |
@@ -63,13 +63,12 @@ contributors, the layout and every design failure met, and `doc/error_budget.rst
 of the DNL and offset limits. Every row of the specification that is not met, and the
 planted fault that escapes (a line_p tap at half width), is listed in `signoff/pending` with
 its reason and the worst consequence its bench shows. The figures above are from the last whole CI
-run on a clean clone, made with the line clears; it took 3781 s (63 minutes) of wall time on
-8 cores while other runs shared the machine, and ended SIGNOFF PASS for both stage
-configurations and SIGNOFF FAIL for the converter: every row that failed is on the pending
-list, but both planted quantizer faults went uncaught because their model bench found no
-operating point at slow_cold. The deck now starts from zero (design notes, "Model and logic
-views"); that was checked with the model bench at slow_cold alone, and CI has not been run
-on it.
+run (`.ci/run` on a clean clone of commit 400c565, 8 cores, no other runs on the machine):
+it took 3187 s (53 minutes) of wall time and 22600 s of CPU, against an aim of 30 minutes,
+and ended SIGNOFF PASS for both stage configurations and SIGNOFF OPEN for the converter:
+every row that failed is on the pending list, the planted shared tap is caught by the model's
+DNL at every corner (1.11 to 1.18 LSB) and the half-width tap escapes as listed. The CPU time
+of each bench and why CI is not shorter are in the design notes ("CPU time").
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
 deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):

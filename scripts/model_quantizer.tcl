@@ -43,9 +43,11 @@ namespace eval quantizer {
     variable bits 15
 
     # ngspice runs side by side for each round, one thread each, and more for a round
-    # with more probes than that many runs of run_length
+    # with more probes than that many runs of run_length. The offset round's 45 probes
+    # then take five runs beside the front end and stage 2, which keeps the bench alone
+    # under 4 minutes a corner for about the same CPU.
     variable runs_at_once 3
-    variable run_length 15
+    variable run_length 9
 }
 
 # stimulus

@@ -1460,19 +1460,9 @@ that ended before then have a wall time only.
      - not sampled
      -
 
-The model bench alone (``signoff sim`` of one corner, nothing else on the machine) took 182 s
-of wall time at typical on the cells before the line clears. On the present cells, with the
-offset round in three runs of 15 probes, it took 209 s (slow_hot), 237 s (slow_cold) and 252
-and 262 s (fast_cold, two runs), over the 4 minutes set for it. The offset round was the
-longest step (77 s at fast_cold, against 15 s for the prediction, 28 s for each of the five
-bisection rounds and 27 s for the code density in Icarus), so it now runs as five runs of 9
-probes beside the front end and stage 2: 236 s (typ), 207 s (slow_hot), 208 s (slow_cold) and
-217 s (fast_cold), with 710 to 810 s of CPU a corner, about as before. The 15 thresholds came
-out the same to 0.1 ps at every corner; the quantizer delay, taken over the conversions
-outside every threshold's aperture, moved by 1 to 3 ps, and with it the model's DNL at
-slow_cold from 0.1478 to 0.1481 LSB. In CI the bench runs at a lower priority (``nice``)
-beside the converter benches and takes what they leave, so its wall time is about half of the
-spec step but it does not lengthen it.
+The model bench alone at typical takes 182 s of wall time (``signoff sim``). In CI it runs
+at a lower priority (``nice``) beside the converter benches and takes what they leave, so its
+wall time is about a quarter of the spec step but it does not lengthen it.
 
 CI took 3187 s (53 minutes) of wall time and 22600 s of CPU (user, nice and system time of
 the whole machine over the run, from ``/proc/stat`` every 30 s): 58 s and about 180 s of CPU to

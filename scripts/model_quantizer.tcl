@@ -43,11 +43,9 @@ namespace eval quantizer {
     variable bits 15
 
     # ngspice runs side by side for each round, one thread each, and more for a round
-    # with more probes than that many runs of run_length. The offset round's 45 probes
-    # then take five runs beside the front end and stage 2, which keeps the bench alone
-    # under 4 minutes a corner for about the same CPU.
+    # with more probes than that many runs of run_length
     variable runs_at_once 3
-    variable run_length 9
+    variable run_length 15
 }
 
 # stimulus

@@ -266,7 +266,7 @@ every code through the model in Icarus.
      - 1.55 ps
      - 0.87 ps
 
-These are from the ``model`` bench of the last whole CI run (commit 400c565), with the stages extracted. The model
+These are from the ``model`` bench of the whole CI run on commit 400c565, with the stages extracted. The model
 takes stage 2's table from stage 2 driven alone, whose gain differs slightly from that of
 stage 2 inside the amplifier, which is most of the gain difference. The thresholds are those
 of a rising sweep of Tq: the flip-flops' history of 12 to 15 ps at the amplifier output

@@ -1328,7 +1328,7 @@ The ``model`` bench (``signoff run`` of the converter's configuration, stages ex
 measures at each corner the front end's table (input pair and stage 1, against Tin at the
 pins), stage 2's own table and the quantizer's 15 thresholds through its flip-flops, writes
 ``model_params.txt`` and runs the model's code density in Icarus. Its thresholds, at the
-amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the last whole CI run
+amplifier output (Tq = t(b2) - t(a2), ps, a rising sweep of Tq), from the whole CI run
 (commit 400c565):
 
 .. list-table::
@@ -1395,7 +1395,7 @@ With the planted half-width tap (``tests/faults/half_width_tap.patch``: the r in
 line_p's fourth tap at half width) the thresholds of therm12 and therm14 move by about
 +15 ps and those of therm13 and therm15 by 2 to 6 ps at typical (``signoff sim`` on a patched
 copy of the cells of the first landing), and the model's DNL reads 0.450, 0.469, 0.485 and
-0.423 LSB (typ, slow_hot, slow_cold, fast_cold; the fault's run in the last whole CI run,
+0.423 LSB (typ, slow_hot, slow_cold, fast_cold; the fault's run in the whole CI run on commit 400c565,
 present cells). The tap's weak
 cross-coupling to the other chain pulls its r node up with the other chain's f edge, which
 holds the shift near 0.4 LSB, so the fault stays under the 0.6 LSB limit and escapes
@@ -1405,7 +1405,7 @@ The planted shared tap (``tests/faults/shared_tap.patch``: line_p's fourth flip-
 its data from tap 5, as a wiring slip would) makes therm12 flip together with therm13, so
 code 12 is never read and the codes on either side take its width. The model's DNL then
 reads 1.180 LSB at slow_cold (``signoff sim`` of the model bench on a patched copy of the
-present cells), against 0.148 LSB without the fault. In the last whole CI run it reads
+present cells), against 0.148 LSB without the fault. In the whole CI run on commit 400c565 it reads
 1.113, 1.175, 1.180 and 1.159 LSB (typ, slow_hot, slow_cold, fast_cold), and the fault is
 caught by ``model_dnl`` at every corner (see "CPU time").
 
@@ -1413,7 +1413,7 @@ CPU time
 --------
 
 One ngspice thread a run, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of
-each input edge. The figures below are from the last whole CI run (``.ci/run`` on a clean
+each input edge. The figures below are from the whole CI run (``.ci/run`` on a clean
 clone of commit 400c565, 8 cores, nothing else running on the machine). Wall time is from each
 run folder's creation to its last file; CPU is the user and system time of each ngspice or
 Icarus process, read from ``/proc`` every 10 s from the eleventh minute of the run, so runs
@@ -1460,20 +1460,35 @@ that ended before then have a wall time only.
      - not sampled
      -
 
-The model bench alone at typical takes 182 s of wall time (``signoff sim``). In CI it runs
-at a lower priority (``nice``) beside the converter benches and takes what they leave, so its
-wall time is about a quarter of the spec step but it does not lengthen it.
+The model bench alone (``signoff sim`` of one corner, nothing else on the machine) took 182 s
+of wall time at typical on the cells before the line clears. On the present cells it took
+209 s (slow_hot), 237 s (slow_cold) and 252 and 262 s (fast_cold, two runs), so it is over
+the 4 minutes set for it at fast_cold by up to 22 s. The offset round is its longest step
+(77 s at fast_cold, against 15 s for the prediction, 28 s for each of the five bisection
+rounds and 27 s for the code density in Icarus), because its 45 probes run as three runs of
+15. As five runs of 9 probes the bench took 236 s (typ), 207 s (slow_hot), 208 s (slow_cold)
+and 217 s (fast_cold) alone, for 710 to 810 s of CPU a corner as before and the same 15
+thresholds to 0.1 ps. In the whole CI run on that change (commit 2424dc3) the model bench
+took about 1000 s of CPU a corner against about 800 s before, the faults' step 1133 s against
+831 and 950 s, and CI 3350 s (56 minutes), close to the hour that CI must stay within. The
+change was taken back: CI time is the purpose of the bench's 4 minutes, and the bench runs
+alone only outside CI. In CI it runs at a lower priority (``nice``) beside the converter
+benches and takes what they leave, so its wall time is about half of the spec step but it
+does not lengthen it.
 
-CI took 3187 s (53 minutes) of wall time and 22600 s of CPU (user, nice and system time of
-the whole machine over the run, from ``/proc/stat`` every 30 s): 58 s and about 180 s of CPU to
+A second whole CI run on a clean clone of the next commit, which changed only documents and
+the pending list's text, took 2891 s (48 minutes) and 20450 s of CPU with the same figures in
+every row, so the same work varies by about 10 % in both between runs on this machine. The
+first run took 3187 s (53 minutes) of wall time and 22600 s of CPU (user, nice and system time
+of the whole machine over the run, from ``/proc/stat`` every 30 s): 58 s and about 180 s of CPU to
 build, test and sign off both stage configurations, 2179 s and about 15,200 s of CPU for the
 converter's rows, set by the four sweeps of 24 to 30 minutes, and 950 s and about 7,200 s of
 CPU for its three faults, the model bench of the half-width tap and of the shared tap at every
 corner (3294 s and 3100 s of CPU) and the vernier swap on the stage-1 gain (about 20 s). The
 machine was busy on 7.0 of its 8 cores over the spec step and 7.6 over the faults, so CI is set
-by its CPU: on 8 cores it cannot take less than 22600 / 8 = 2825 s (47 minutes) however the
-runs are ordered or split, and the aim of 30 minutes needs the CPU to fall by about 36 %, to
-14,400 s. The four sweeps are 28 % of it and the two faults' model benches another 28 %. The
+by its CPU: on 8 cores it cannot take less than 20450 / 8 = 2556 s to 22600 / 8 = 2825 s
+(43 to 47 minutes) however the runs are ordered or split, and the aim of 30 minutes needs the
+CPU to fall by 30 to 36 %, to 14,400 s. The four sweeps are 28 % of it and the two faults' model benches another 28 %. The
 whole converter costs 3.4 to 5.3 s of CPU a simulated ns against a target of 2 s; the delay
 line (about 500 MOS on two complementary chains a line and 34 flip-flop loads) is the largest
 part.
@@ -1497,6 +1512,9 @@ Attempts to shorten CI, each recorded with its run:
    are listed first, so that the sweeps have the cores. Taken; the spec step's wall time did
    not change (2157 s before, 2179 s after), since ``signoff`` starts the benches in its own
    order and the step is bound by its CPU.
+6. The model bench's offset round as five runs of 9 probes instead of three of 15: the
+   bench alone within 4 minutes at every corner, but CI took 3350 s with its faults' step at
+   1133 s (see above). Taken back.
 
 Earlier the model bench ran its three block decks side by side, bisected each quantizer round
 as three runs at once and moved to a predicted search with a 2.7 ns cycle, from 10 to 13

@@ -379,9 +379,9 @@ not built, and the part is listed in ``signoff/pending``.
        CI, and CI took 34 minutes on 8 cores. The model bench then moved to a predicted
        search with a 2.7 ns cycle (about 125 conversions against 145), and the line clears
        halved the delay line's activity. The vernier swap fault now runs on the stage-1 gain
-       row alone. The last whole CI run, on a clean clone with nothing else on the machine,
-       took 53 minutes and 22600 s of CPU; 8 cores bound it below 47 minutes whatever the
-       order, so the aim of 30 needs about 36 % less CPU. Looser solver tolerances were the
+       row alone. Two whole CI runs of the same work, on clean clones with nothing else on
+       the machine, took 53 and 48 minutes and 22600 and 20450 s of CPU; 8 cores bound them at
+       43 to 47 minutes whatever the order, so the aim of 30 needs 30 to 36 % less CPU. Looser solver tolerances were the
        only setting that saved CPU (-29 % with reltol 1e-3) and moved two sweep codes, so
        they were not taken. The aim is not met and is listed as open (``ci_wall_time``).
      - CI wall time and each bench's CPU, recorded in the design notes ("CPU time").

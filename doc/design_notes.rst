@@ -1463,7 +1463,7 @@ that ended before then have a wall time only.
 The model bench alone (``signoff sim`` of one corner, nothing else on the machine) took 182 s
 of wall time at typical on the cells before the line clears. On the present cells it took
 209 s (slow_hot), 237 s (slow_cold) and 252 and 262 s (fast_cold, two runs), so it is over
-the 4 minutes set for it at fast_cold by up to 22 s. The offset round is its longest step
+the 4 minutes set for it at fast_cold by up to 22 s; typical was not rerun on these cells. The offset round is its longest step
 (77 s at fast_cold, against 15 s for the prediction, 28 s for each of the five bisection
 rounds and 27 s for the code density in Icarus), because its 45 probes run as three runs of
 15. As five runs of 9 probes the bench took 236 s (typ), 207 s (slow_hot), 208 s (slow_cold)

@@ -61,8 +61,19 @@ while k lt 84
   let k = k + 1
 end
 
-* power over the 81 conversion cycles; drivers and encoder draw nothing from vdd
+* power over the 81 conversion cycles and in each one, from 0.1 ns before its ref edge;
+* drivers and encoder draw nothing from vdd
 let supply_mw = -i(vdd) * vdd_volts * 1e3
-meas tran power_mw avg supply_mw from=5n to=329n
+meas tran power_mw avg supply_mw from=4.9n to=328.9n
+let k = 1
+while k le conversions
+  let tin = (k - 1) * 0.25 - 10
+  let t_from = 1n + k * 4n - 0.1n
+  let t_to = t_from + 4n
+  let cycle_mw = -1
+  meas tran cycle_mw avg supply_mw from=$&t_from to=$&t_to
+  echo "power_point $&tin $&cycle_mw"
+  let k = k + 1
+end
 .endc
 .end

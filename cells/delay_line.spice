@@ -56,7 +56,8 @@ cw_l l vss 0.5f
 
 * Line clear: clr rises on rst, or three gates after the opposite input. By then the
 * line's own flip-flops have taken their bits, so the line clears early, and a line whose
-* input comes later is never launched.
+* input comes more than about 150 ps later is never launched. Closer together both lines
+* launch and each runs its whole length.
 .subckt dl_clear oppn rsn opp idle clr vdd vss
 xp1 opp oppn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ light load on the opposite input
 xn1 opp oppn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ light load on the opposite input

@@ -160,6 +160,9 @@ its measures found nothing. Stretch rows are printed and gate nothing.
 
 What is not met, with the figure at the worst corner:
 
+* power in lock: within about +-1 ps of Tin = 0 both delay lines run their whole length, so
+  a conversion there draws 1.39 mW at typical against 1.2 mW (5.6 pJ), and every conversion
+  from -3.5 to +2.0 ps is over the limit (1.20 mW averaged over the sweep);
 * gain flatness at fast_cold (37 % against 20 %), because stage 2's offset shrinks there while
   stage 1's output at 10 ps does not;
 * offset sigma (3.68 ps against 3 ps, 30 samples at typical; the sensitivities of the

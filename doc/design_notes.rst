@@ -216,9 +216,14 @@ fitted line at any corner.
 Power
 -----
 
-At typical the converter draws 1.195 mW averaged over the sweep's 81 conversions
-(``tdc_sweep``, ``signoff sim`` at typ, stages extracted), against the specification's 1.2 mW.
-It drew 1.64 mW before the delay line changed as described here. Most of the saving is in the
+The specification's 1.2 mW holds for every conversion, since it names no input and a locked
+PLL keeps Tin near zero cycle after cycle, so ``tdc_sweep`` prints the power of each 4 ns
+conversion cycle and its highest (``power_max_mw``) as well as the mean. At typical the
+converter draws 1.391 mW at Tin = -0.25 ps and 1.385 to 1.391 mW for every input within
++-0.75 ps, 5.6 pJ a conversion, and 23 of the 81 conversions, from -3.5 to +2.0 ps, are over
+the limit. The mean over the sweep is 1.20 mW (``tdc_sweep``, ``signoff sim`` at typ, stages
+extracted). The row is open (see "Power in lock over the limit" under the design failures).
+The mean was 1.64 mW before the delay line changed as described here. Most of the saving is in the
 taps. Both lines used to run their whole length on every conversion, and rst then cleared
 every tap by pulling r low while that tap's own pmos was still on. In a development run the
 tap supply drew 0.5 pJ a conversion while the edges travelled and 1.55 pJ during the clear,
@@ -232,8 +237,11 @@ reaches tap 1 about 120 ps after the line clock at typical, which is the flip-fl
 margin. A line whose input comes more than about 150 ps after the opposite one (at the
 amplifier output, typical) finds ``clr`` already high and is never launched. Closer to zero
 both lines start, and the later one is pulled back by ``clr`` about 60 ps after its launch,
-so it carries a short pulse that clears behind itself and no node is left floating. Near
-Tq = 0 both lines still run as before, because both are needed there.
+so it carries a short pulse that clears behind itself and no node is left floating. Within
+about 100 ps of Tq = 0, which is where a locked loop keeps the converter, ``clr`` has not
+risen when the later input comes, so both lines launch and each runs its whole length
+before its clear catches up. That second line is most of the 0.2 mW between a conversion
+near Tin = 0 (1.39 mW) and one near +-5 ps (1.16 to 1.19 mW) in the sweep.
 
 A blocked launch loads its input inverter less than a launch does, so beyond about 100 ps
 the line clock made by that input comes a few ps earlier. The outer thresholds moved outward
@@ -1724,8 +1732,62 @@ at 0.1 to 0.14 mW, but the taps got faster), then scaling every tap device by 0.
 speed (together 0.11 mW less, Ttap unchanged at 38.6 ps), and smaller flip-flop devices
 (rejected, above). What is left is the switching of 38 tap nodes (about 0.4 mW) and the rst
 distribution (about 0.25 mW). The line clears
-from the launch and the blocked launch of the later line brought the converter to 1.195 mW
-(see Power).
+from the launch and the blocked launch of the later line brought the sweep's mean to
+1.195 mW (see Power).
+
+**Power in lock over the limit (open).** The row judges the highest conversion of the sweep,
+and near Tin = 0 both lines run their whole length (see Power): 1.391 mW at typical
+(``tdc_sweep``, ``signoff sim`` at typ, stages extracted). A run of the whole converter with a
+supply a block and Tin held for two conversions each (development run, typ, stages
+extracted, the second conversion of each pair) puts the input pair, both stages and
+``reset_gen`` at 0.73 to 0.74 mW together whatever the input, and the delay line at 0.642 to
+0.646 mW for Tin = 0 and -1 ps, 0.498 mW at -2 ps, 0.466 mW at -3 ps, 0.448 mW at -5 ps and
+0.427 mW at -10 ps (0.460, 0.445, 0.425 and 0.419 mW at +2, +3, +5 and +10 ps). A single line
+that runs its whole length therefore leaves the converter at 1.14 to 1.21 mW, the highest
+between -2 and -5 ps, where more flip-flops read 0 (each then discharges and precharges its
+middle node) and the later line still starts a short pulse. The attempts, each in development runs of the delay line alone (the model
+bench's quantizer deck, typ, one supply a part, energy a conversion) unless named otherwise,
+against 2.90 pJ at Tq = 0 and 2.00 to 2.15 pJ at +-600 ps for the present line:
+
+1. A stop at tap 2 of each line, a 6.8 um pmos in series with r's pull-up on the line clock
+   and a 3.4 um nmos in series with f's pull-down on its inverse: 1.78 pJ at Tq = 0, but
+   +0.07 to +0.09 pJ at +-600 ps (the stop devices' gates and the clock's extra load), tap 2
+   11 ps slower and the clock 7 ps later, so the codes at -60 and +150 ps moved. Where the
+   earlier line had passed tap 2 at its clock nothing was saved (2.40 and 2.30 pJ at Tq = -60
+   and -150 ps, about -1.8 and -4.5 ps at the input, against 2.40 and 2.18 pJ).
+2. The supply of each line's r pull-ups (and their cross-coupled pmos) through one header,
+   off once the line clock has sampled: the line then stops one or two taps after the clock
+   (1.78 to 1.93 pJ at every Tq within +-150 ps), but with a 20 um header on the clock every
+   tap took 47 to 49 ps instead of 38 to 40 ps, and the conversions at +-600 ps took 0.14 pJ
+   more. With 10 um and 120 fF of decoupling the rail sat at 1.07 V while the edge travelled
+   and the taps took 50 to 56 ps. The same cut on f's pull-downs through a 20 um nmos footer
+   added 1 to 3 ps a tap, but on ``gb`` it made the clock 60 ps late, and driven by its own
+   inverter from the clock it cost 0.12 pJ in those two inverters alone (a 20 um gate and
+   its driver are about 40 fF here), 0.17 pJ a conversion at +-600 ps in all.
+3. Each line's r clears (``xnrst``) fired on its line clock while the line's end is idle
+   (an and-or-invert in place of the rst nand): the clear buffer reached the taps 120 ps after
+   the clock, when the line had run on, so every set tap fought its pmos (5 mA for about
+   100 ps): 2.57 pJ at Tq = 0 and 2.28 to 2.64 pJ elsewhere, worse than before.
+4. A mutual exclusion of the two launches: each launch node pulls the other down through a
+   2.5 um nmos, and the launch pull-up was widened (6 um and 4.5 um) to keep tap 1 within
+   2 ps of its time. Beyond about 10 ps of Tq only the earlier line runs. Whole converter
+   with a supply a block (development run, typ, stages extracted): 1.225 to 1.230 mW from
+   Tin = -1 to 0 ps, 1.217 to 1.225 mW at -2 ps, 1.21 to 1.22 mW at -3 ps, 1.195 mW at -5 ps, 1.168 mW at
+   -10 ps and 1.163 mW at +10 ps (0.01 to 0.02 mW more than the present line there). The
+   blocked launch is held against its own pull-up until ``clr`` comes, about 0.1 pJ at small
+   Tq, and near Tq = 0 neither launch wins at once, so both lines start about 30 ps late.
+5. The same with the blocked line's ``clr`` raised by an inverter of the other launch node
+   (a three-input nand): no change (2.17 to 2.34 pJ at +-15 to +-60 ps), because the launch
+   nodes rise over about 100 ps and the blocked one reaches 0.5 V before it is held.
+
+None of these meets 1.2 mW at every input, and none was kept. Attempt 4 is the best (1.23 mW
+at the worst input), but it moves the centre thresholds and its late launches near Tq = 0
+were not run at the other corners, so it would need every row rerun for a figure that
+still misses. What stands in the way: with the encoder excluded the single line alone
+already reaches 1.19 to 1.22 mW between -2 and -5 ps, and a stop that cuts a line once it has
+been sampled must carry a tap's current, about 20 um of gate whose charge costs 0.1 pJ
+(0.025 mW) in every conversion, while the conversions at full scale, where a stop saves
+nothing, are at 1.14 to 1.16 mW. The row is listed as open with these figures.
 
 **Tap clear against its own pmos.** The r clear of each tap pulled r low while the tap's pmos,
 whose gate is the previous f node, was still on, and that f node rose only once the r node

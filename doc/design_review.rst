@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
 cases through it by hand. A second reading of the plan added three cases (S1 to S3), a
 review of the first landing, read netlist by netlist and run at typical, added L1 to L8, the
 corner, mismatch and layout work added C1 to C6, the model and logic views added V1 to V4, and a review of the drawn and modelled converter,
-which ran it in random input order at every corner, added N1 to N10.
+which ran it in random input order at every corner, added N1 to N10, and the power of
+every single conversion added N11.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -391,3 +392,9 @@ not built, and the part is listed in ``signoff/pending``.
      - The datasheet says it: there is no feedback amplifier and no self-biased block, and
        every converter bench starts from zero at power-up with rst_n low.
      - Datasheet, "Using it".
+   * - N11
+     - A locked loop holds Tin near 0, where both lines run their whole length: 1.39 mW.
+     - serious
+     - Not mended. Five delay-line attempts (design notes) reached 1.23 mW at best; none
+       kept.
+     - Row ``power`` (highest conversion of ``tdc_sweep``), open in ``signoff/pending``.

@@ -73,6 +73,28 @@ foreach count $counts point $points {
 }
 logpoints::figure lost_conversions $lost
 
+# Highest power of any conversion cycle. Each tdc_point needs its power_point, and a
+# cycle that reads no positive power is a failed measure.
+set powers [logpoints::sort_unique [logpoints::read_points $path power_point 2] "power_point Tin"]
+if {[llength $powers] != [llength $points]} {
+    logpoints::fail "$path: [llength $powers] power_point lines for [llength $points] tdc_point lines"
+}
+set highest {}
+foreach power $powers point $points {
+    lassign $power tin milliwatts
+    if {abs($tin - [lindex $point 0]) > 1e-9} {
+        logpoints::fail "$path: power_point at Tin = $tin ps has no tdc_point"
+    }
+    if {$milliwatts <= 0} {
+        logpoints::fail "$path: power $milliwatts mW at Tin = $tin ps"
+    }
+    if {$highest eq {} || $milliwatts > [lindex $highest 1]} {
+        set highest $power
+    }
+}
+puts "power_max_at [format %.6g [lindex $highest 0]]"
+logpoints::figure power_max_mw [lindex $highest 1]
+
 # mean code width between the outer transitions
 if {[llength $transitions] < 2} {
     logpoints::fail "$path: [llength $transitions] code transitions, at least 2 needed for the LSB"

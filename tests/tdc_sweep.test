@@ -10,15 +10,18 @@ set cases [file join $root tests cases]
 set valid_good {"clock 1e-09 4e-09" "reset_release 2e-09" "valid_point 3e-09 0"
     "valid_point 7e-09 0" "valid_point 1.1e-08 0" "valid_point 1.5e-08 1" "valid_point 1.9e-08 1"}
 
-# One sample pulse for every tdc_point unless the case gives its own sample_count lines
+# One sample pulse and 1 mW for every tdc_point unless the case gives its own
+# sample_count or power_point lines
 proc write_case {name lines {valid {}}} {
     if {$valid eq {}} {
         set valid $::valid_good
     }
-    if {[lsearch -glob $lines "sample_count *"] < 0} {
-        foreach line $lines {
-            if {[lindex $line 0] eq "tdc_point" && [llength $line] == 3} {
-                lappend lines "sample_count [lindex $line 1] 1"
+    foreach {tag value} {sample_count 1 power_point 1} {
+        if {[lsearch -glob $lines "$tag *"] < 0} {
+            foreach line $lines {
+                if {[lindex $line 0] eq "tdc_point" && [llength $line] == 3} {
+                    lappend lines "$tag [lindex $line 1] $value"
+                }
             }
         }
     }
@@ -169,6 +172,53 @@ test sweep-lost-garbled {a fractional pulse count fails} -body {
     set lines {"tdc_point 0 7" "tdc_point 1 8" "tdc_point 2 9"
         "sample_count 0 1" "sample_count 1 0.5" "sample_count 2 1"}
     lindex [run_sweep [write_case sweep_lost_garbled.log $lines]] 0
+} -result 1
+
+set four_points {"tdc_point -1 7" "tdc_point 0 8" "tdc_point 1 9" "tdc_point 2 10"}
+
+test sweep-power-highest {the highest cycle and its input, in the middle of the sweep} -body {
+    set lines [list {*}$four_points "power_point -1 1.10" "power_point 0 1.38" \
+        "power_point 1 0.69" "power_point 2 1.19"]
+    lassign [run_sweep [write_case sweep_power.log $lines]] status output
+    list $status [figure $output power_max_mw] [regexp -line -inline {^power_max_at .*$} $output]
+} -result {0 1.38 {{power_max_at 0}}}
+
+test sweep-power-first {the highest cycle at the lowest input} -body {
+    set lines [list {*}$four_points "power_point 2 1.10" "power_point 1 0.55" \
+        "power_point 0 1.19" "power_point -1 1.21"]
+    lassign [run_sweep [write_case sweep_power_first.log $lines]] status output
+    list $status [figure $output power_max_mw] [regexp -line -inline {^power_max_at .*$} $output]
+} -result {0 1.21 {{power_max_at -1}}}
+
+test sweep-power-last {the highest cycle at the highest input} -body {
+    set lines [list {*}$four_points "power_point -1 1.21" "power_point 0 0.55" \
+        "power_point 1 1.10" "power_point 2 2.42"]
+    lassign [run_sweep [write_case sweep_power_last.log $lines]] status output
+    list $status [figure $output power_max_mw] [regexp -line -inline {^power_max_at .*$} $output]
+} -result {0 2.42 {{power_max_at 2}}}
+
+test sweep-power-missing {a conversion without its power line fails} -body {
+    set lines [list {*}$four_points "power_point -1 1.1" "power_point 0 1.2" "power_point 1 1.1"]
+    lassign [run_sweep [write_case sweep_power_missing.log $lines]] status output
+    list $status [string match "*3 power_point lines for 4*" $output]
+} -result {1 1}
+
+test sweep-power-other-input {a power line at an input the sweep does not have fails} -body {
+    set lines [list {*}$four_points "power_point -1 1.1" "power_point 0 1.2" \
+        "power_point 1 1.1" "power_point 3 1.1"]
+    lindex [run_sweep [write_case sweep_power_other.log $lines]] 0
+} -result 1
+
+test sweep-power-garbled {a power that is not a number fails} -body {
+    set lines [list {*}$four_points "power_point -1 1.1" "power_point 0 mW" \
+        "power_point 1 1.1" "power_point 2 1.1"]
+    lindex [run_sweep [write_case sweep_power_garbled.log $lines]] 0
+} -result 1
+
+test sweep-power-failed-measure {the bench's -1 for a failed measure fails} -body {
+    set lines [list {*}$four_points "power_point -1 1.1" "power_point 0 -1" \
+        "power_point 1 1.1" "power_point 2 1.1"]
+    lindex [run_sweep [write_case sweep_power_failed.log $lines]] 0
 } -result 1
 
 cleanupTests

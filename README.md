@@ -23,12 +23,13 @@ real-number model agrees with the transistors, and the encoder passes its testbe
 test and the stock flow. The datasheet (`doc/datasheet.rst`) has the ports, timing, results
 and curves. The sweep is now monotonic with no missing code at every corner, including its
 first conversion after reset, and inputs in random order convert within one code of a
-straight line at every corner. The delay line launches only the line of the earlier input
-and clears each line from its launch, so the converter draws 1.195 mW at typical, within its
-limit. Still open: at the slow corners the reset ends after the next ref edge when the input
-lies beyond about +-15 ps, so the conversion after such an input is lost, and neighbouring
-inputs a fraction of an LSB apart can come out one code out of order; the gain expands too
-much at fast_cold, and the offset is over its limit.
+straight line at every corner. Still open: near Tin = 0, where a locked loop keeps it, both
+delay lines run their whole length, so a conversion there draws up to 1.39 mW at typical
+against the 1.2 mW limit (1.20 mW averaged over the sweep); at the slow corners the reset
+ends after the next ref edge when the input lies beyond about +-15 ps, so the conversion
+after such an input is lost, and neighbouring inputs a fraction of an LSB apart can come out
+one code out of order; the gain expands too much at fast_cold, and the offset is over its
+limit.
 The figures below are from `signoff run` on `signoff/zaptimeamp.toml` in CI: both amplifier
 stages are simulated from their extracted layout (capacitance only), every other block from
 its schematic.
@@ -41,7 +42,7 @@ its schematic.
 | Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 12 | 0, 0, 13 | 0, 0, 16 | `tdc_sweep`, extracted |
 | Conversions lost of 81 (own row) | 0 | 0 | 0 | 0 | 0 | `tdc_sweep`, extracted |
 | Codes out of order or off the line, 24 random inputs (own row) | 0 | 0 | 2 | 2 | 0 | `tdc_random`, extracted |
-| Power at 250 MS/s | at most 1.2 mW at typ | 1.195 mW | | | | `tdc_sweep`, extracted |
+| Power at 250 MS/s, highest conversion of the sweep (mean) | at most 1.2 mW at typ | 1.391 mW at -0.25 ps (1.20 mW) | | | | `tdc_sweep`, extracted |
 | Conversion / last node idle, worst case | at most 3.5 ns at slow | 1.97 / 2.79 ns | bench fails (cases lost); 3.29 / 3.98 ns | bench fails (cases lost); 3.29 / 3.99 ns | 1.33 / 2.47 ns | `tdc_timing`, extracted |
 | Offset sigma, 30 samples | at most 3 ps | 3.68 ps | | | | `ta_offset`, extracted |
 | Stage-1 gain / offset at its output (own rows), over the four corners | 4 to 9 / +-5 ps | 4.11 to 4.86 / -0.08 to 0.43 ps | | | | `stage1_gain` (`signoff/ta_stage1.toml`), extracted |

@@ -62,7 +62,8 @@ typ: cosim layout
 # most CROSSING_JOBS runs at once, then one table against the specification's limits
 CROSSINGS        = benches/crossings/crossings.toml
 CROSSING_BENCHES = ta_transfer tdc_timing tdc_sweep tdc_random
-CROSSING_CORNERS = slow_cold_high fast_hot_low fast_cold_wcs slow_hot_bcs slow_cold_bcs
+CROSSING_CORNERS = slow_cold_high fast_hot_low fast_cold_wcs slow_hot_bcs slow_cold_bcs \
+                   typ_cold_high fast_hot_high_bcs
 CROSSING_JOBS    = 2
 
 crossings: cosim layout

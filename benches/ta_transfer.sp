@@ -9,7 +9,9 @@
 set num_threads=1
 set numdgt=10
 save v(vdd) v(a1) v(b1) v(a2) v(b2)
-tran 1p 129n 0 20p
+* The run stops between the last window and the end of the stimulus: a stop at exactly 129 ns
+* with this step failed on its last point (timestep too small) at some corners.
+tran 1p 128.61n 0 2.5p
 let vh = v(vdd)[0] / 2
 
 * conversion k: ref at 1 + 4k ns, rst 3.05 ns later for 250 ps (the slow corners need most of the cycle),

@@ -37,9 +37,10 @@ The converter resets itself after each conversion. rst_n may be asserted at any 
 release is taken through a two-stage synchroniser on the falling clk edge, and valid stays
 low until the first conversion after the release has passed both encoder registers.
 
-Out-of-range inputs give full scale with a flag: an input beyond +full scale, or a missing
-fb edge, reads 15 with over high; beyond -full scale, or a missing ref edge, it reads 0 with
-under high. A cycle with no edge at all leaves the previous raw bits in place.
+An input beyond full scale reads 15 (or 0). over (or under) is raised only when a stage
+reaches its own flag limit, well beyond full scale, or when fb (or ref) is missing, so a code
+of 15 or 0 with the flag low can be an input just beyond full scale. A cycle with no edge at
+all leaves the previous raw bits in place.
 
 Ports
 -----
@@ -68,10 +69,10 @@ Ports
      - Number of thermometer taps reached, 8 near Tin = 0; 15 on over and 0 on under
    * - over
      - out
-     - Tin beyond +full scale, or fb missing
+     - Tin beyond stage 1's or stage 2's flag limit, or fb missing
    * - under
      - out
-     - Tin beyond -full scale, or ref missing
+     - Tin beyond the negative flag limit, or ref missing
    * - valid
      - out
      - code, over and under hold a conversion made since the last reset
@@ -163,8 +164,9 @@ What is not met, with the figure at the worst corner:
 * power in lock: within about +-1 ps of Tin = 0 both delay lines run their whole length, so
   a conversion there draws 1.39 mW at typical against 1.2 mW (5.6 pJ), and every conversion
   from -3.5 to +2.0 ps is over the limit (1.20 mW averaged over the sweep);
-* gain flatness at fast_cold (37 % against 20 %), because stage 2's offset shrinks there while
-  stage 1's output at 10 ps does not;
+* gain flatness at fast_cold (38.9 % against 20 %), because stage 2's offset shrinks there
+  while stage 1's output at 10 ps does not; at 1.32 V it is also over its limit for typical
+  transistors at -40 C and for fast transistors at 105 C (crossings below);
 * offset sigma (3.68 ps against 3 ps, 30 samples at typical; the sensitivities of the
   devices predict 4.68 ps);
 * conversion and reset time at the slow corners: after an input beyond about +-15 ps the
@@ -173,12 +175,14 @@ What is not met, with the figure at the worst corner:
 * inputs in random order at the slow corners, where two inputs a fraction of an LSB apart at a
   transition can read one code out of order (the flip-flops' history).
 
-Five crossings of the ranges are run outside the sign-off (``make crossings``, stages
+Seven crossings of the ranges are run outside the sign-off (``make crossings``, stages
 extracted; the design notes give the whole table). They add these misses:
 
-* at ff, 1.32 V, -40 C with worst-case passives the gain at 10 ps is 46 % above its 2 ps value
-  and the LSB is 0.786 ps, so inputs beyond about +-5.5 ps read full scale;
-* at ss, 1.32 V, -40 C the gain at 10 ps is 29 % above its 2 ps value;
+* at ff, 1.32 V, -40 C with worst-case passives the gain at 10 ps is 48.8 % above its 2 ps
+  value and the LSB is 0.786 ps, so inputs beyond about +-5.5 ps read full scale;
+* at ss, 1.32 V, -40 C the gain at 10 ps is 30.1 % above its 2 ps value, at tt, 1.32 V,
+  -40 C 34.1 % and at ff, 1.32 V, 105 C with best-case passives 22.3 % (only the amplifier
+  was run at the last two);
 * at ss, 1.08 V with best-case passives, at 105 C and at -40 C, a conversion after an
   out-of-range input is lost and +50 ps reads under-range, as at the slow corners;
 * at ff, 1.08 V, 105 C and at ss, 1.08 V, -40 C with best-case passives, one pair of random

@@ -1238,9 +1238,11 @@ Crossings
 five crossings of the specification's ranges through ``benches/crossings/crossings.toml``
 (outside CI): slow and cold at high supply (ss, 1.32 V, -40 C), fast and hot at low supply
 (ff, 1.08 V, 105 C), and passives against transistors (ff, 1.32 V, -40 C with worst-case
-passives; ss, 1.08 V at 105 C and at -40 C with best-case passives). The figures below are
+passives; ss, 1.08 V at 105 C and at -40 C with best-case passives), and two more at high
+supply (tt, 1.32 V, -40 C; ff, 1.32 V, 105 C with best-case passives). The figures below are
 from ``make crossings CROSSING_JOBS=6`` on commit 32b559f (the present cells, stages
-extracted, every other block from its schematic).
+extracted, every other block from its schematic), except the gain rows, which come from
+``signoff sim`` of ``ta_transfer`` (2.5 ps maximum step) at each crossing on the present deck.
 
 .. list-table::
    :header-rows: 1
@@ -1252,17 +1254,17 @@ extracted, every other block from its schematic).
      - slow_hot_bcs
      - slow_cold_bcs
    * - gain (20 to 60)
-     - 40.2 to 52.1
-     - 25.3 to 27.8
-     - 30.9 to 45.5
-     - 30.8 to 32.3
-     - 30.3 to 31.8
+     - 38.8 to 50.7
+     - 25.1 to 27.9
+     - 30.7 to 46.1
+     - 30.1 to 31.8
+     - 29.0 to 30.8
    * - gain_flatness (at most 20 %)
-     - 28.9, missed
-     - 9.7
-     - 46.4, missed
-     - 4.1
-     - 4.2
+     - 30.1, missed
+     - 10.6
+     - 48.8, missed
+     - 5.4
+     - 6.1
    * - lsb (0.8 to 2.0 ps)
      - 0.893
      - 1.462
@@ -1306,11 +1308,16 @@ extracted, every other block from its schematic).
      - 0.96 mW
      - 0.96 mW
 
-Power is held at typical only, and is printed here for reference.
+Power is held at typical only, and the mean is printed here for reference.
 
-At slow_cold_high and fast_cold_wcs the gain expands as at fast_cold: stage 1's output
-range moves little between corners while Tv2 follows the gates (see "Flatness at the fast
-corner"). At slow_cold_high stage 2 also leaves two points beyond 10 ps undecided at the
+At the two crossings at high supply only ``ta_transfer`` was run. At tt, 1.32 V, -40 C
+(``typ_cold_high``) the gain is 32.6 to 44.0 and the flatness 34.1 %, and at ff, 1.32 V,
+105 C with best-case passives (``fast_hot_high_bcs``) 23.5 to 28.9 and 22.3 %, both over the
+limit. The sweep, timing and random-order benches were not run there.
+
+At slow_cold_high, fast_cold_wcs and both crossings at high supply the gain expands as at
+fast_cold: stage 1's output range moves little between corners while Tv2 follows the gates
+(see "Flatness at the fast corner"). At slow_cold_high stage 2 also leaves two points beyond 10 ps undecided at the
 amplifier output. At fast_cold_wcs the gain is highest, so the LSB falls to 0.786 ps and the
 15 thresholds lie within -5.9 to +5.1 ps. Inputs beyond about +-5.5 ps then read full scale,
 so the converter does not cover its +-10 ps there.
@@ -1420,8 +1427,8 @@ caught by ``model_dnl`` at every corner (see "CPU time").
 CPU time
 --------
 
-One ngspice thread a run, 20 ps maximum step, breakpoints every 2 ps within about 40 ps of
-each input edge. The figures below are from the whole CI run (``.ci/run`` on a clean
+One ngspice thread a run, 20 ps maximum step (2.5 ps in ``ta_transfer``), breakpoints every
+2 ps within about 40 ps of each input edge. The figures below are from the whole CI run (``.ci/run`` on a clean
 clone of commit 400c565, 8 cores, nothing else running on the machine). Wall time is from each
 run folder's creation to its last file; CPU is the user and system time of each ngspice or
 Icarus process, read from ``/proc`` every 10 s from the eleventh minute of the run, so runs
@@ -1446,7 +1453,7 @@ that ended before then have a wall time only.
      - 403, 360, 400, 482 s
      - 401, 358, 398, 473 s
      - 3.4 to 4.5 s
-   * - ``ta_transfer`` (129 ns)
+   * - ``ta_transfer`` (129 ns, 20 ps maximum step then)
      - 123, 96, 114, 122 s
      - not sampled
      - at most 1.0 s (wall)
@@ -1467,6 +1474,12 @@ that ended before then have a wall time only.
      - 72 s
      - not sampled
      -
+
+``ta_transfer`` now runs with a 2.5 ps maximum step, because the 20 ps step read the gain at
+1 and 2 ps about 2.5 % high, and that gain is the flatness's reference (16.4 % against
+13.6 % at typical). Alone (``signoff sim`` of one corner, with other runs on the machine) it
+took 266, 282, 285 and 250 s of wall time and 266, 281, 284 and 250 s of CPU for 128.6 ns at
+typ, slow_hot, slow_cold and fast_cold, 1.9 to 2.2 s of CPU a simulated ns.
 
 The model bench alone (``signoff sim`` of one corner, nothing else on the machine) took 182 s
 of wall time at typical on the cells before the line clears. On the present cells it took

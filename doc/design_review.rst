@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
 cases through it by hand. A second reading of the plan added three cases (S1 to S3), a
 review of the first landing, read netlist by netlist and run at typical, added L1 to L8, the
 corner, mismatch and layout work added C1 to C6, the model and logic views added V1 to V4, and a review of the drawn and modelled converter,
-which ran it in random input order at every corner, added N1 to N10, and the power of
-every single conversion added N11.
+which ran it in random input order at every corner, added N1 to N10. The power of
+every single conversion added N11 and the amplifier bench's time step N12.
 Each finding below keeps its failing case, its severity, the fix that was taken and the
 test or run that now covers it. "Not covered yet" means the part that would show it is
 not built, and the part is listed in ``signoff/pending``.
@@ -398,3 +398,9 @@ not built, and the part is listed in ``signoff/pending``.
      - Not mended. Five delay-line attempts (design notes) reached 1.23 mW at best; none
        kept.
      - Row ``power`` (highest conversion of ``tdc_sweep``), open in ``signoff/pending``.
+   * - N12
+     - ``ta_transfer`` ran with a 20 ps maximum step, which read the 2 ps gain, the flatness's
+       reference, about 2.5 % high: 13.6 % at typ where 2.5 ps reads 16.4 %.
+     - minor
+     - Maximum step 2.5 ps.
+     - Rows ``gain`` and ``gain_flatness``.

@@ -28,7 +28,8 @@ delay lines run their whole length, so a conversion there draws up to 1.39 mW at
 against the 1.2 mW limit (1.20 mW averaged over the sweep); at the slow corners the reset
 ends after the next ref edge when the input lies beyond about +-15 ps, so the conversion
 after such an input is lost, and neighbouring inputs a fraction of an LSB apart can come out
-one code out of order; the gain expands too much at fast_cold, and the offset is over its
+one code out of order; the gain expands too much at fast_cold and, at 1.32 V, also for
+typical transistors at -40 C and for fast transistors at 105 C; and the offset is over its
 limit.
 The figures below are from `signoff run` on `signoff/zaptimeamp.toml` in CI: both amplifier
 stages are simulated from their extracted layout (capacitance only), every other block from

@@ -14,7 +14,10 @@ sign-off command's corner libraries) are not part of the project; the ``signoff 
 Corners
 -------
 
-From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (CI, extracted stages):
+From the whole CI run on commit 11b7a84 (``signoff run`` of ``signoff/zaptimeamp.toml``,
+extracted stages; ``ta_transfer`` with a 2.5 ps maximum step). The slow-corner timing
+figures are from the run before it on commit 400c565, because the timing bench fails there
+and the last run's log kept no figure:
 
 .. list-table::
    :header-rows: 1
@@ -25,58 +28,58 @@ From the last ``signoff run`` of ``signoff/zaptimeamp.toml`` (CI, extracted stag
      - slow_cold
      - fast_cold
    * - gain, 1 to 10 ps (``ta_transfer``)
-     - 32.4 to 36.9
-     - 35.4 to 37.3
-     - 35.0 to 37.7
-     - 27.2 to 37.5
+     - 31.6 to 36.8
+     - 34.7 to 36.9
+     - 33.7 to 36.2
+     - 27.0 to 37.8
    * - gain_error_pct
-     - 13.6
-     - 4.8
-     - 6.9
-     - 37.1
+     - 16.4
+     - 6.3
+     - 7.3
+     - 38.9
    * - stage gains G1 / G2 (law fit)
-     - 4.22 / 7.72
-     - 4.44 / 7.85
-     - 4.68 / 7.39
-     - 3.91 / 7.06
+     - 4.20 / 7.53
+     - 4.41 / 7.85
+     - 4.53 / 7.40
+     - 3.92 / 7.07
    * - Tv1 / Tv2 (law fit)
-     - 35.2 / 128.6 ps
-     - 39.6 / 145.4 ps
-     - 39.1 / 131.2 ps
-     - 30.8 / 57.5 ps
+     - 33.4 / 85.1 ps
+     - 40.0 / 146.6 ps
+     - 38.1 / 134.7 ps
+     - 30.5 / 58.1 ps
    * - LSB (``tdc_sweep``)
-     - 1.125 ps
-     - 1.75 ps
-     - 1.614 ps
-     - 0.857 ps
+     - 1.143 ps
+     - 1.775 ps
+     - 1.705 ps
+     - 0.875 ps
    * - code decreases / codes spanned / lost conversions
      - 0 / 16 / 0
-     - 0 / 13 / 0
+     - 0 / 12 / 0
      - 0 / 13 / 0
      - 0 / 16 / 0
    * - codes counted by ``tdc_random`` (24 random inputs)
      - 0
      - 2
-     - 1
+     - 2
      - 0
-   * - power (``tdc_sweep``, for information off typical)
-     - 1.64 mW
+   * - power, highest conversion and mean (``tdc_sweep``, limit at typical only)
+     - 1.391 / 1.195 mW
      -
      -
      -
    * - conversion / last node idle, worst case (``tdc_timing``)
-     - 1.97 / 2.72 ns
+     - 1.97 / 2.79 ns
      - bench fails (cases lost), 3.28 / 3.97 ns where cases convert
      - bench fails (cases lost), 3.29 / 4.00 ns where cases convert
-     - 1.32 / 2.47 ns
+     - 1.33 / 2.47 ns
 
 At typical the cases of ``tdc_timing`` (Tin = -50, -20, -10, 0, 10, 20, 50 ps, fb missing)
-convert in at most 1.97 ns and their last node is idle 2.72 ns after the later input edge. At
+convert in at most 1.97 ns and their last node is idle 2.79 ns after the later input edge. At
 slow_hot the cases after -50, -20 and +20 ps are not converted, and at slow_cold those after
 -20 and +20 ps, because rst of those cases ends after the next ref edge. Where cases convert
 at the slow corners they take up to 3.29 ns to sample, and the last node (a delay-line
 flip-flop's internal node or a line clock's arm latch) settles up to 4.0 ns after the later
-edge. At fast_cold the gain at 10 ps is 37 % above its value at 2 ps: Tv2 shrinks to 58 ps
+edge. At fast_cold the gain at 10 ps is 38.9 % above its value at 2 ps: Tv2 shrinks to 58 ps
 while the stage-1 output at 10 ps does not.
 
 The blocks at typical, from a development run of the whole converter (schematic stages of
@@ -1874,6 +1877,21 @@ PCell library writes each preprocessed module under a fixed name in the temporar
 deletes it after loading, so two KLayout runs remove each other's file. ``make layout`` now
 gives KLayout a temporary folder of its own under ``build/layout``, and both faults are caught
 (``signoff run`` of ``signoff/ta_stage1.toml``, 20 s for both).
+
+**Amplifier bench's step (fixed).** ``ta_transfer`` ran with a 20 ps maximum step, which read
+the gain at 1 and 2 ps about 2.5 % high, and the 2 ps gain is the flatness's reference: 13.6 %
+at typical against 16.4 % with a 2.5 ps step (38.9 % against 37.1 % at fast_cold). The bench
+now runs at 2.5 ps and stops at 128.61 ns, because a stop at exactly 129 ns failed on its last
+point (timestep too small) at typ and at three crossings.
+
+**Rows left unjudged by signoff (open, tool).** The locked offset_sigma row gives its
+out_of_reach records as sentences, and the installed ``signoff`` reads each entry as a file
+name. The first, over 255 characters, makes it fail with OSError 36 while it judges that row,
+so the rows after it and the planted faults were not judged in the CI run on commit 11b7a84
+(the benches and the faults' own runs all ran). Both stand as ``tool:`` rows in the pending
+list, and ``scripts/signoff_stand_in.tcl`` stands in for them in CI: it reads signoff's own
+table and the faults' reports and fails on any row that is not met and not pending, and on any
+fault whose row did not fail.
 
 Model and logic views
 ~~~~~~~~~~~~~~~~~~~~~

@@ -37,8 +37,8 @@ its schematic.
 
 | Figure | Specification | typ | slow_hot | slow_cold | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| Two-stage gain, 1 to 10 ps | 20 to 60 | 32.4 to 36.9 | 35.4 to 37.3 | 35.0 to 37.7 | 27.2 to 37.5 | `ta_transfer`, extracted |
-| Gain against its 2 ps value | at most 20 % | 13.6 % | 4.8 % | 6.9 % | 37.1 % | `ta_transfer`, extracted |
+| Two-stage gain, 1 to 10 ps | 20 to 60 | 31.6 to 36.8 | 34.7 to 36.9 | 33.7 to 36.2 | 27.0 to 37.8 | `ta_transfer`, extracted |
+| Gain against its 2 ps value | at most 20 % | 16.4 % | 6.3 % | 7.3 % | 38.9 % | `ta_transfer`, extracted |
 | Input LSB | 0.8 to 2.0 ps | 1.143 ps | 1.775 ps | 1.705 ps | 0.875 ps | `tdc_sweep`, extracted |
 | Code decreases, missing codes, codes spanned | 0, 0, at least 10 | 0, 0, 16 | 0, 0, 12 | 0, 0, 13 | 0, 0, 16 | `tdc_sweep`, extracted |
 | Conversions lost of 81 (own row) | 0 | 0 | 0 | 0 | 0 | `tdc_sweep`, extracted |
@@ -98,7 +98,11 @@ with the IHP kit, KLayout, Verilator, Yosys, Icarus Verilog, the OpenROAD flow s
 (`$FLOW_HOME`) and tclsh with tcllib; `make plots` also needs gnuplot. CI (`.ci/run`) builds the encoder
 library and both layouts, runs `make test` and then `signoff run` on every configuration in `signoff/`. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list.
+on the pending list. The installed `signoff` stops judging the converter's rows at the locked
+offset_sigma row, whose out_of_reach entries it reads as file names (a `tool:` row in
+`signoff/pending`), so after each configuration CI runs `scripts/signoff_stand_in.tcl`, which
+fails on any row of signoff's own table (`spec/table.md`) that is not met and not pending, and
+on any planted fault whose own run did not fail the row it names.
 
 ## Files
 
@@ -110,7 +114,7 @@ on the pending list.
 | model/ | the timed real-number model of the converter, with the encoder inside |
 | flow/ | the encoder's timing constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, their shared converter and amplifier benches, the generator of their PWL sources, the model bench's decks and code-density testbench (`benches/model/`), the encoder's testbench and reset test (`benches/encoder/`), and the crossings configuration (`make crossings`, outside CI) |
-| scripts/ | Tcl measurements that the benches run after ngspice, the model bench, the logic benches' runner, the encoder's flow script and the datasheet's plots (`make plots`) |
+| scripts/ | Tcl measurements that the benches run after ngspice, the model bench, the logic benches' runner, the encoder's flow script, the datasheet's plots (`make plots`) and CI's stand-in for the rows that signoff leaves unjudged |
 | tests/ | tcltest tests, run by `tests/all.tcl` |
 | signoff/ | the sign-off configurations (the converter, and each drawn stage), the locked limits and the pending list |
 | doc/ | datasheet, design notes, error budget, review table, and the datasheet's curves and layout plots |

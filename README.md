@@ -65,13 +65,16 @@ contributors, the layout and every design failure met, and `doc/error_budget.rst
 of the DNL and offset limits. Every row of the specification that is not met, and the
 planted fault that escapes (a line_p tap at half width), is listed in `signoff/pending` with
 its reason and the worst consequence its bench shows. The figures above are from a whole CI
-run (`.ci/run` on a clean clone of commit 400c565, 8 cores, no other runs on the machine):
-it took 3187 s (53 minutes) of wall time and 22600 s of CPU, against an aim of 30 minutes,
-and ended SIGNOFF PASS for both stage configurations and SIGNOFF OPEN for the converter:
-every row that failed is on the pending list, the planted shared tap is caught by the model's
-DNL at every corner (1.11 to 1.18 LSB) and the half-width tap escapes as listed. A second run
-on the next commit (documents only) gave the same figures in 2891 s (48 minutes). The CPU
-time of each bench and why CI is not shorter are in the design notes ("CPU time").
+run (`.ci/run` on a clean clone of commit 11b7a84, 8 cores, no other simulations on the machine);
+the rows other than the gain, its flatness and the power read the same as in the run on
+commit 400c565, and the slow-corner timing figures are from that run. A second whole run on
+a clean clone of commit a7dcf54 gave the same values in every row (signoff's table and
+values files identical) in 3151 s (53 minutes) of wall time and 22870 s of user CPU, against
+an aim of 30 minutes. It ended SIGNOFF PASS for both stage configurations and SIGNOFF OPEN
+for the converter, with every failed item on the pending list, and the stand-in found every
+row that is not met listed as pending, the planted shared tap caught by the model's DNL at
+every corner (1.11 to 1.18 LSB) and the half-width tap escaping as listed (0.42 to 0.49 LSB).
+The CPU time of each bench and why CI is not shorter are in the design notes ("CPU time").
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
 deck and matched by LVS (`signoff/ta_stage1.toml`, `signoff/ta_stage2.toml`):

@@ -1884,15 +1884,6 @@ at typical against 16.4 % with a 2.5 ps step (38.9 % against 37.1 % at fast_cold
 now runs at 2.5 ps and stops at 128.61 ns, because a stop at exactly 129 ns failed on its last
 point (timestep too small) at typ and at three crossings.
 
-**Rows left unjudged by signoff (open, tool).** The locked offset_sigma row gives its
-out_of_reach records as sentences, and the installed ``signoff`` reads each entry as a file
-name. The first, over 255 characters, makes it fail with OSError 36 while it judges that row,
-so the rows after it and the planted faults were not judged in the CI run on commit 11b7a84
-(the benches and the faults' own runs all ran). Both stand as ``tool:`` rows in the pending
-list, and ``scripts/signoff_stand_in.tcl`` stands in for them in CI: it reads signoff's own
-table and the faults' reports and fails on any row that is not met and not pending, and on any
-fault whose row did not fail.
-
 Model and logic views
 ~~~~~~~~~~~~~~~~~~~~~
 

@@ -101,11 +101,8 @@ with the IHP kit, KLayout, Verilator, Yosys, Icarus Verilog, the OpenROAD flow s
 (`$FLOW_HOME`) and tclsh with tcllib; `make plots` also needs gnuplot. CI (`.ci/run`) builds the encoder
 library and both layouts, runs `make test` and then `signoff run` on every configuration in `signoff/`. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list. The installed `signoff` stops judging the converter's rows at the locked
-offset_sigma row, whose out_of_reach entries it reads as file names (a `tool:` row in
-`signoff/pending`), so after each configuration CI runs `scripts/signoff_stand_in.tcl`, which
-fails on any row of signoff's own table (`spec/table.md`) that is not met and not pending, and
-on any planted fault whose own run did not fail the row it names.
+on the pending list. The locked limits mark the offset_sigma row as out of reach; it is still
+measured and listed as pending, and the records of its three attempts are in `signoff/out_of_reach/`.
 
 ## Files
 
@@ -117,7 +114,7 @@ on any planted fault whose own run did not fail the row it names.
 | model/ | the timed real-number model of the converter, with the encoder inside |
 | flow/ | the encoder's timing constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, their shared converter and amplifier benches, the generator of their PWL sources, the model bench's decks and code-density testbench (`benches/model/`), the encoder's testbench and reset test (`benches/encoder/`), and the crossings configuration (`make crossings`, outside CI) |
-| scripts/ | Tcl measurements that the benches run after ngspice, the model bench, the logic benches' runner, the encoder's flow script, the datasheet's plots (`make plots`) and CI's stand-in for the rows that signoff leaves unjudged |
+| scripts/ | Tcl measurements that the benches run after ngspice, the model bench, the logic benches' runner, the encoder's flow script, and the datasheet's plots (`make plots`) |
 | tests/ | tcltest tests, run by `tests/all.tcl` |
-| signoff/ | the sign-off configurations (the converter, and each drawn stage), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the converter, and each drawn stage), the locked limits, the pending list and the records of offset_sigma's attempts (`out_of_reach/`) |
 | doc/ | datasheet, design notes, error budget, review table, and the datasheet's curves and layout plots |

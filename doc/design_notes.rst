@@ -1517,6 +1517,18 @@ whole converter costs 3.4 to 5.3 s of CPU a simulated ns against a target of 2 s
 line (about 500 MOS on two complementary chains a line and 34 flip-flop loads) is the largest
 part.
 
+The whole CI run on a clean clone of commit e6aaf72, with the same benches and figures, took
+5307 s (88 minutes) of wall time and 38202 s of user CPU, over the hour that CI must stay
+within: 3495 s for the converter's rows and 1732 s for its faults. Each bench's wall time in
+that run (typ, slow_hot, slow_cold, fast_cold, from each run folder's creation to its last
+file) was 2471, 2206, 2486 and 2730 s for ``tdc_sweep``, 705, 587, 640 and 853 s for
+``tdc_timing``, 712, 652, 690 and 768 s for ``tdc_random``, 400, 406, 429 and 392 s for
+``ta_transfer`` and 1765, 1716, 1638 and 1622 s for the model bench, 52 to 77 % longer than in
+the run on commit 400c565 above. ``ta_transfer`` alone (``signoff sim`` at typ, nothing else on
+the machine) took 318 s of wall time and 319 s of CPU in the same session against 266 s before,
+so the machine of that run was slower by about a fifth for one run and by more with all its
+cores busy; the work is the same.
+
 Attempts to shorten CI, each recorded with its run:
 
 1. Transient truncation tolerance (``trtol``) 1 (the converter decks' setting), 3 and 7 on

@@ -67,13 +67,18 @@ planted fault that escapes (a line_p tap at half width), is listed in `signoff/p
 its reason and the worst consequence its bench shows. The figures above are from a whole CI
 run (`.ci/run` on a clean clone of commit 11b7a84, 8 cores, no other simulations on the machine);
 the rows other than the gain, its flatness and the power read the same as in the run on
-commit 400c565, and the slow-corner timing figures are from that run. A second whole run on
-a clean clone of commit a7dcf54 gave the same values in every row (signoff's table and
-values files identical) in 3151 s (53 minutes) of wall time and 22870 s of user CPU, against
-an aim of 30 minutes. It ended SIGNOFF PASS for both stage configurations and SIGNOFF OPEN
-for the converter, with every failed item on the pending list, and the stand-in found every
-row that is not met listed as pending, the planted shared tap caught by the model's DNL at
-every corner (1.11 to 1.18 LSB) and the half-width tap escaping as listed (0.42 to 0.49 LSB).
+commit 400c565, and the slow-corner timing figures are from that run. A later whole run on
+a clean clone of commit e6aaf72 gave the same figures in every row (the results table
+regenerated from it is identical) and ended SIGNOFF PASS for both stage configurations and
+SIGNOFF OPEN for the converter: signoff judged all 25 rows, 8 failed and every one of them is on
+the pending list, offset_sigma is noted as unmet and recorded as out of reach, signoff caught the
+planted shared tap by the model's DNL at every corner (1.11 to 1.18 LSB) and the encoder's
+double count by its logic bench (2452 failed checks), and the half-width tap escapes as listed
+(0.42 to 0.49 LSB). That run took 5307 s (88 minutes) of wall time and 38202 s of user CPU,
+over the hour that CI must stay within; the same benches took 3151 s and 22870 s on a clean
+clone of commit a7dcf54 in an earlier session, and in this one `ta_transfer` alone ran about
+20 % slower than before and the converter benches in CI 52 to 77 % slower than in the run on
+commit 400c565 (listed as open, `ci_wall_time`).
 The CPU time of each bench and why CI is not shorter are in the design notes ("CPU time").
 
 Both stages are drawn by `layout/ta_stages.py` (`make layout`), clean in the kit's KLayout
